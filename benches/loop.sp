@@ -1,0 +1,71 @@
+calibration loop gain of one msb cell in sample mode, Tian's double injection
+
+* trim is the current pushed into the bus, so the memory carries its mid-trim
+* current plus trim (use -1.6u and 1.6u for the ends of the range)
+.param trim=0
+* bus load besides this cell: wire and the CAL pins of 15 idle cells
+.param cbus=130f
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iref avdd iref 20u
+
+vpd pd 0 0
+vpdb pdb 0 {dvdd}
+vrange0 range0 0 {dvdd}
+vrange1 range1 0 {dvdd}
+vpre pre 0 0
+vsmp smp 0 {dvdd}
+
+xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+xref vbn vbc pd pdb pre cal avdd 0 cal_ref
+* wire
+cwire cal 0 {cbus}
+itrim 0 cal dc {trim}
+
+* GP carries the return current in place of GC: the two switches are alike, and
+* the OUTP pin is the only place where the loop can be opened from outside the cell
+xcell vswh vswl vswl smp pre pd vbn vbc vpre outp outn cal dvdd 0 msb_cell
+von outn 0 1.3
+
+* loop break
+vbreak outp cal dc 0 ac 1
+ibreak 0 cal dc 0 ac 0
+
+.control
+save cal outp xcell.hold vbreak#branch
+op
+let ron = 1/@m.xcell.xs.msky130_fd_pr__nfet_01v8_lvt[gds]
+* hold capacitance: memory gate, mim, dummy and switch channels
+let chold = @m.xcell.xm.msky130_fd_pr__nfet_01v8_lvt[cgg] + @c.xcell.xch.c1[capacitance]
++ + @m.xcell.xd.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xcell.xs.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let vhold = v(xcell.hold)
+let imem = @m.xcell.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+
+ac dec 40 10k 10g
+let tv = -v(outp)/v(cal)
+let hold_gain = mag(v(xcell.hold)/v(cal))
+meas ac fhold when hold_gain=0.7071 fall=1
+alter @vbreak[acmag]=0
+alter @ibreak[acmag]=1
+ac dec 40 10k 10g
+let ti = -i(vbreak)/(1+i(vbreak))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tmag=1 fall=1
+meas ac phase_ugf find tph when tmag=1 fall=1
+let dc_gain_db = 20*log10(tmag[0])
+
+let phase_margin_deg = 180 + phase_ugf
+let ugf_hz = ugf
+let ron_ohm = op1.ron
+let ron_c_ns = 1e9*op1.ron*op1.chold
+let chold_ff = 1e15*op1.chold
+let hold_pole_ns = 1e9/(2*pi*ac1.fhold)
+let tau_ns = 1e9/(2*pi*ugf)
+let vhold_v = op1.vhold
+let imem_ua = 1e6*op1.imem
+print phase_margin_deg ugf_hz ron_ohm ron_c_ns chold_ff hold_pole_ns tau_ns dc_gain_db vhold_v imem_ua
+.endc
+.end

@@ -1,0 +1,178 @@
+.subckt bias_gen IREF PD PDB RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS
+
+* range decode, segment enables on DVDD
+* en5 = not (pd or (r1 and r0)), en6 = not (pd or r1), en78 = not (pd or r1 or r0)
+* minimum logic
+xd5p1 d5a PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5p2 en5 RANGE1 d5a DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5p3 en5 RANGE0 d5a DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5n1 en5 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd5n2 en5 RANGE1 d5b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd5n3 d5b RANGE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd6p1 d6a PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd6p2 en6 RANGE1 d6a DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd6n1 en6 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd6n2 en6 RANGE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd7p1 d7a PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7p2 d7b RANGE1 d7a DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7p3 en78 RANGE0 d7b DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7n1 en78 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd7n2 en78 RANGE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd7n3 en78 RANGE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input diode, eight segments
+* the segment switches sit above the cascodes, where their drop does not touch the ratio
+* segments 1 to 4 always on, 5 to 8 by range
+* lsb unit geometry, two and a half units, 5 uA
+xs1a ns1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b ns1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half unit
+xs1c ns1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit cascode density
+xc1 nc1 VBC ns1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lvt, conducts 5 uA at ss with its source near 0.7 V
+xe1 IREF PDB nc1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2a ns2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b ns2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2c ns2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 nc2 VBC ns2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe2 IREF PDB nc2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3a ns3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3b ns3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3c ns3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3 nc3 VBC ns3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe3 IREF PDB nc3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4a ns4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4b ns4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4c ns4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4 nc4 VBC ns4 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe4 IREF PDB nc4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5a ns5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5b ns5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5c ns5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc5 nc5 VBC ns5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe5 IREF en5 nc5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6a ns6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs6b ns6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs6c ns6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc6 nc6 VBC ns6 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe6 IREF en6 nc6 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7a ns7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs7b ns7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs7c ns7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc7 nc7 VBC ns7 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe7 IREF en78 nc7 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8a ns8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs8b ns8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs8c ns8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc8 nc8 VBC ns8 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xe8 IREF en78 nc8 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference input and line drive
+* the array gates hang on VBN behind risol, the follower charges them at wake-up and
+* is cut off once IREF and VBN agree, so it carries no current in operation
+* risol keeps the local loop damped with the full array on VBN
+xrisol IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* until VBC is up the cascoded segments cannot close the loop, so an uncascoded diode at the
+* same density does it, and lets go once VBC rises above IREF
+* four segments at their density, 20 uA
+xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* own well on IREF so it conducts at ss before VBC rises
+xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wake-up charge of the VBN line
+xhelp AVDD IREF VBN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* pmos bias line
+* 4 lsb units, 8 uA, no cascode so it starts before VBC
+xbpn vbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4 um per uA, long for matching
+xbpd vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* cascode gate VBC
+* the unit source drain sits at the drop across rbc
+* the diode gate hangs on the line behind rbcisol, as on VBN, so the follower charges the line at wake-up
+* 10 uA, sets the drop across rbc, so it matches the diode
+xbcp nbt vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* unit cascode density
+xbcd nbt VBC nbc VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrbc nbc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32
+xrbcisol nbt VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* wake-up charge of the VBC line
+xbch AVDD nbt VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* memory preset VPRE
+* replica of the msb_cell memory path at the mid-trim current, gate tied to the cascode drain
+* mid-trim current, 3 uA
+xprp nps vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* level shift, same density as the follower
+xprl nps nps npg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* memory cascode
+xprc npg VBC npd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* memory transistor
+xprm npd npg npr VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprr npr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14
+* follower, 6 uA, sources the hold-node charge
+xprf AVDD nps VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 lsb units, 6 uA
+xprb VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xprcap VPRE VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* switch-on level VSWH
+* x level, 0.55 V at ss and -40 C
+* 8 uA, sets the x level, so it matches the diode
+xvxp nvx vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrx nvx VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53
+* replica switch, gate on VSWH, source held at the x level
+* msb switch at its own current
+xshr AVDD VSWH nxr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 lsb units, 32 uA
+xshb nxr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* regulator, pmos pair, then a common-source stage into the pass mirror
+* the pmos pair cannot pull its own output above the tail node, so it drives the pass device through
+* xcs and xcl, which also turn the pass off completely when VSWH is high
+* tail, 20 uA
+xota nta vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* input pair, 10 uA each
+xoa noa nvx nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob no1 nxr nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoma noa noa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xomb no1 noa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a few uA at rest
+xcs ngp no1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pass mirror input, ratio 5
+xcl ngp ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sources 30 uA with 0.12 V across it at ss
+xpass VSWH ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* minimum load, 10 uA
+xbleed VSWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* decoupling, 20 gate charges of 11 fC per clock edge
+xshc VSWH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+
+* switch-off level VSWL
+* flipped follower, VSWL sits one cascode vgs below VBC, near the unit source drain level
+* 5 uA
+xslp nsl vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* unit cascode density
+xslf nsl VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* shunt, sinks the gate charge
+xsls VSWL nsl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* charges the decoupling at wake-up, about 1 uA once settled
+xslb AVDD VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslc VSWL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+
+* power-down clamps
+* dumps the bench reference
+xqi IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqc VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqt nbt PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqp vbp PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqg ngp PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqo no1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqh VSWH PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xql VSWL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqf nsl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqs nps PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr VPRE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias_gen

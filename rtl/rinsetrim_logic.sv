@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+module rinsetrim_logic (
+    input  logic        clk,
+    input  logic        resetn,
+    input  logic [1:0]  range_sel,
+    input  logic [7:0]  d,
+    output logic [15:0] dat,
+    output logic [15:0] cal,
+    output logic [15:0] smp,
+    output logic [3:0]  lsb,
+    output logic        pre,
+    output logic        ready
+);
+
+    logic       reset_sync;
+    logic [1:0] range_now;
+    logic [7:0] code;
+    logic [3:0] cal_cell;
+    logic [1:0] state;
+    logic       sample;
+
+    rinsetrim_reset_sync reset_stage (
+        .clk    (clk),
+        .resetn (resetn),
+        .run    (reset_sync)
+    );
+
+    rinsetrim_input_reg input_stage (
+        .clk       (clk),
+        .resetn    (resetn),
+        .d         (d),
+        .range_sel (range_sel),
+        .code      (code),
+        .range_now (range_now)
+    );
+
+    rinsetrim_sequencer sequencer (
+        .clk       (clk),
+        .resetn    (resetn),
+        .run       (reset_sync),
+        .range_now (range_now),
+        .cal_cell      (cal_cell),
+        .state     (state),
+        .sample    (sample)
+    );
+
+    rinsetrim_decode decode (
+        .code   (code),
+        .cal_cell   (cal_cell),
+        .state  (state),
+        .sample (sample),
+        .dat    (dat),
+        .cal    (cal),
+        .smp    (smp),
+        .lsb    (lsb),
+        .pre    (pre),
+        .ready  (ready)
+    );
+
+endmodule

@@ -1,0 +1,26 @@
+`timescale 1ns / 1ps
+
+package rinsetrim_pkg;
+
+    typedef enum logic [1:0] {
+        OFF  = 2'd0,
+        BIAS = 2'd1,
+        WAKE = 2'd2,
+        RUN  = 2'd3
+    } state_t;
+
+    localparam int BIAS_CLOCKS = 40;
+    localparam int RUN_CLOCKS  = 25;
+    localparam int RUN_SAMPLE_LAST = 22;
+
+    // WAKE slot length by RANGE 0..3
+    function automatic logic [5:0] wake_clocks(input logic [1:0] range_sel);
+        case (range_sel)
+            2'd0:    return 6'd20;
+            2'd1:    return 6'd16;
+            2'd2:    return 6'd14;
+            default: return 6'd12;
+        endcase
+    endfunction
+
+endpackage
