@@ -1,7 +1,7 @@
 one msb cell: preset, calibrate against cal_ref, then hold 4 us on OUTP
 
-* trim is pushed into the bus beside the reference, so the memory carries its
-* mid-trim current plus trim; the probe reads both
+* trim is pushed into the bus beside the reference and read by the probe with it,
+* so the memory carries its mid-trim current plus trim
 .param trim=0
 * bus load besides the two cells: wire and the CAL pins of 14 idle cells
 .param cbus=126f
@@ -12,9 +12,9 @@ vdvdd dvdd 0 {dvdd}
 iref avdd iref 20u
 
 * logic and power_ctl outputs, 1 kohm source resistance
-* PD stays low, so the run starts from the powered-up operating point; the
-* drivers get their own short power-down pulse, which clears their registers, and
-* the long preset lets VBN recover from both cells turning on
+* PD stays low, so the run starts from the powered-up operating point. The drivers
+* get their own short power-down pulse to clear their registers, and the long
+* preset lets VBN recover from both cells turning on.
 vpd pd 0 0
 vpdb pdb 0 {dvdd}
 vpddrv pddrvi 0 pwl(0 {dvdd} 10n {dvdd} {10n+tr} 0)
@@ -61,18 +61,21 @@ von outn 0 1.3
 
 .control
 save cal vop#branch vprobe#branch xcell.x xcell.hold
-tran 0.2n 5.15u 0 10n
+tran 0.2n 5.15u 0 2n
 meas tran iref_cal avg i(vprobe) from=1105n to=1115n
 meas tran icell_start avg i(vop) from=1150n to=1160n
 meas tran icell_end avg i(vop) from=5140n to=5150n
+meas tran iref_end avg i(vprobe) from=5140n to=5150n
 meas tran vx_cal avg v(xcell.x) from=1105n to=1115n
 meas tran vx_run avg v(xcell.x) from=1150n to=1160n
 meas tran vcal find v(cal) at=1115n
 meas tran vhold find v(xcell.hold) at=1115n
 let err_lsb = (-icell_start - iref_cal)/2u
 let droop_lsb = abs(icell_end - icell_start)/2u
+* cell against the reference once both have settled, the next cell holding the bus
+let err_end_lsb = (-icell_end - iref_end)/2u
 let iref_ua = 1e6*iref_cal
 let icell_ua = -1e6*icell_start
-print err_lsb droop_lsb vx_cal vx_run vcal vhold iref_ua icell_ua
+print err_lsb droop_lsb err_end_lsb vx_cal vx_run vcal vhold iref_ua icell_ua
 .endc
 .end

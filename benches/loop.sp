@@ -23,8 +23,8 @@ xref vbn vbc pd pdb pre cal avdd 0 cal_ref
 cwire cal 0 {cbus}
 itrim 0 cal dc {trim}
 
-* GP carries the return current in place of GC: the two switches are alike, and
-* the OUTP pin is the only place where the loop can be opened from outside the cell
+* GP carries the return current in place of GC, because the OUTP pin is the only
+* place where the loop can be opened outside the cell. The two switches are alike.
 xcell vswh vswl vswl smp pre pd vbn vbc vpre outp outn cal dvdd 0 msb_cell
 von outn 0 1.3
 
@@ -35,10 +35,11 @@ ibreak 0 cal dc 0 ac 0
 .control
 save cal outp xcell.hold vbreak#branch
 op
+* sample switch resistance at zero drain-source voltage, the limit of a small dc step
 let ron = 1/@m.xcell.xs.msky130_fd_pr__nfet_01v8_lvt[gds]
 * hold capacitance: memory gate, mim, dummy and switch channels
-let chold = @m.xcell.xm.msky130_fd_pr__nfet_01v8_lvt[cgg] + @c.xcell.xch.c1[capacitance]
-+ + @m.xcell.xd.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xcell.xs.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cgate = @m.xcell.xm.msky130_fd_pr__nfet_01v8_lvt[cgg] + @c.xcell.xch.c1[capacitance]
+let chold = cgate + @m.xcell.xd.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xcell.xs.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let vhold = v(xcell.hold)
 let imem = @m.xcell.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 

@@ -69,24 +69,42 @@ xc8 nc8 VBC ns8 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10
 xe8 IREF en78 nc8 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference input and line drive
-* the array gates hang on VBN behind risol, the follower charges them at wake-up and
-* is cut off once IREF and VBN agree, so it carries no current in operation
-* risol keeps the local loop damped with the full array on VBN
-xrisol IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* the array gates hang on VBN behind risol, and a buffer drives the line from the IREF node
+* with gain, so the diode sets VBN and the line settles with a time constant near 40 ns
+* the buffer offset only moves a few tens of nA through risol
+* the testbench opens the loop at xrin for its loop gain
+xrin IREF nin VSS sky130_fd_pr__res_high_po w=0.35 l=5
+xrisol nin VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* vbn buffer, unity-gain ota with its output on the line
+* 4 lsb units, 8 uA tail
+xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long, for a low systematic offset
+xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, keeps the input pair in saturation at ss, 1.62 V
+xvla nva nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvlb VBN nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * until VBC is up the cascoded segments cannot close the loop, so an uncascoded diode at the
 * same density does it, and lets go once VBC rises above IREF
 * four segments at their density, 20 uA
 xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * own well on IREF so it conducts at ss before VBC rises
-xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so it still conducts until the cascoded segments take the current
+xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wake-up charge of the VBN line
-xhelp AVDD IREF VBN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhelp AVDD nin VBN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * pmos bias line
 * 4 lsb units, 8 uA, no cascode so it starts before VBC
 xbpn vbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4 um per uA, long for matching
 xbpd vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* wake-up pull-down of vbp from its clamp, released once VBC is up
+* 8 uA alone took 200 ns to bring the pmos gates down, and VBC waited for them
+xbks vbp VBC nbk AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tens of uA at wake-up
+xbkn nbk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate VBC
 * the unit source drain sits at the drop across rbc
@@ -96,32 +114,49 @@ xbcp nbt vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=
 * unit cascode density
 xbcd nbt VBC nbc VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrbc nbc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32
-xrbcisol nbt VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* the testbench opens the loop at xrinc
+xrinc nbt ninc VSS sky130_fd_pr__res_high_po w=0.35 l=5
+xrbcisol ninc VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * wake-up charge of the VBC line
-xbch AVDD nbt VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbch AVDD ninc VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vbc buffer, as on VBN
+* 4 lsb units, 8 uA tail
+xct nct VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xca nca ninc nct VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb VBC VBC nct VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, the output keeps 0.42 V across it at ss, 1.62 V
+xcla nca nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclb VBC nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * memory preset VPRE
 * replica of the msb_cell memory path at the mid-trim current, gate tied to the cascode drain
 * mid-trim current, 3 uA
-xprp nps vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* level shift, same density as the follower
+xprp nps vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.5 l=2 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+* level shift, 3 uA
 xprl nps nps npg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * memory cascode
 xprc npg VBC npd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * memory transistor
 xprm npd npg npr VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xprr npr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14
+xprr npr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12
 * follower, 6 uA, sources the hold-node charge
-xprf AVDD nps VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrowed from the level-shift density to cancel its higher drain voltage
+xprf AVDD nps VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=1.85 l=1 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
 * 3 lsb units, 6 uA
 xprb VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xprcap VPRE VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch-on level VSWH
-* x level, 0.55 V at ss and -40 C
-* 8 uA, sets the x level, so it matches the diode
-xvxp nvx vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrx nvx VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53
+* x level
+* a fixed current into a resistor alone falls at ff, where the resistors are low. The divider
+* adds about a sixth of AVDD, which rises there, and holds the level near 0.57 V at every corner.
+* 4 uA
+xvxp nvx vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xrxt AVDD nvx VSS sky130_fd_pr__res_high_po w=0.35 l=360
+xrxb nvx nvxb VSS sky130_fd_pr__res_high_po w=0.35 l=70.5
+* opens the divider in power-down
+xrxs nvxb PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * replica switch, gate on VSWH, source held at the x level
 * msb switch at its own current
 xshr AVDD VSWH nxr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -166,6 +201,8 @@ xqi IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xqn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqc VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqt nbt PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqva nva PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqca nca PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqp vbp PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqg ngp PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqo no1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -73,11 +73,15 @@ xpcn vpc VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.
 * mirror gate preset while PRE is high
 * quarter-size replica at the mirror density, same length, so it leaves no offset
 * quarter replica
-xrpd nrp nrp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=6.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 4 lsb units, 8 uA
-xrpn nrn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* replica on during PRE only
-xrpe nrp PRE nrn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpd nra nrp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=6.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* quarter cascode, the replica closes on its drain as the mirror does
+xrpc nrp vpc nra AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the replica runs in every state, because switching its current off at the end of PRE
+* moved VBN by 2 to 3 mV through the gate capacitance of xrpn
+* four reference units, 8 uA, cascoded as the units are
+* a w = 8 um, l = 8 um source ran 10 % above the units and left the preset 4 mV low at ff
+xrpn nrs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16.2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpnc nrp VBC nrs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the mirror gate to the replica
 xrps nmi PRE nrp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,66 +1,59 @@
 .subckt unit_driver D C CLKB PD PDB VSWH VSWL GP GN GC DVDD VSS
+* PD and PDB are not used. Every node that a floating D or C can reach drives only gates on VSWH, which
+* bias_gen clamps to VSS in power-down, so nothing on DVDD conducts and the outputs sit at VSS.
 
 * local clock
-xck0 CK CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eight gates
-xck1 CK CLKB DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ eight gates
+xck0 CK CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xck1 CK CLKB DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* data master, open while CLKB is low
-xdm0 D CK DM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdm1 D CLKB DM DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdm2 DMB DM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave
-xdm3 DMB DM DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the slave
-xdm4 DMP DMB DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xdm5 DM CK DMP DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xdm7 DM CLKB DMN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xdm8 DMN DMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xdm6 DM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clear, overrides the keeper
+* masters, open while CLKB is low
+* the inputs meet only transmission gates, so a floating input draws no current
+* minimum gate
+xdt0 D CK DT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdt1 D CLKB DT DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* on VSWH, drives the slave gate and its node
+xdm0 DM DT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdm1 DM DT VSWH VSWH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* minimum gate
+xct0 C CK CT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct1 C CLKB CT DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* on VSWH, drives the slave gate and its node
+xcm0 CM CT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm1 CM CT VSWH VSWH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* data slave, open while CLKB is high
-xds0 DMB CLKB DS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast output
-xds1 DMB CK DS DVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast output
-xds2 QD DS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the gn stage
-xds3 QD DS DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the gn stage
-xds4 DSP QD DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xds5 DS CLKB DSP DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xds6 DS CK DSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xds7 DSN QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+* slaves, open while CLKB is high
+* DS and CS are dynamic for half a period and drive only pull-up gates, so the outputs stay static
+* the nmos opens first and carries the falling edge that turns a pull-up on
+xds0 DM CLKB DS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* passes VSWH, so a pfet_01v8 in the VSWH well
+xds1 DM CK DS VSWH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* turns the gn pull-up on
+xdx0 DX DS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdx1 DX DS VSWH VSWH sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as the data slave
+xcs0 CM CLKB CS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcs1 CM CK CS VSWH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* turns the shared gp and gn pull-up on
+xcx0 CX CS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcx1 CX CS VSWH VSWH sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* calibration master, open while CLKB is low
-xcm0 C CK CM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xcm1 C CLKB CM DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xcm2 CMB CM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave
-xcm3 CMB CM DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the slave
-xcm4 CMP CMB DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcm5 CM CK CMP DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcm7 CM CLKB CMN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcm8 CMN CMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcm6 CM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clear, overrides the keeper
+* pull-ups, gp = d and not c, gn = not d and not c, gc = c
+* a rising output must overpower its own pull-down, still held on by the output it replaces
+* shared by gp and gn, twice the width of the steering pair below it
+xu0 UA CX VSWH VSWH sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* steering pair
+xu1 GP DS UA VSWH sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xu2 GN DX UA VSWH sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* single device, so narrower for the same rise
+xu3 GC CS VSWH VSWH sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* calibration slave, open while CLKB is high
-xcs0 CMB CLKB CS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast output
-xcs1 CMB CK CS DVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast output
-xcs2 QC CS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the gp and gn stage
-xcs3 QC CS DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the gp and gn stage
-xcs4 CSP QC DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcs5 CS CLKB CSP DVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcs6 CS CK CSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xcs7 CSN QC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-
-* low-swing stages, gp = d and not c, gn = not d and not c, gc = c
-* an output falls only once the output taking over is high, so the switches make before they break
-xgp0 GPH QC VSWH VSWH sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise into the switch gate
-xgp1 GP DS GPH VSWH sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise into the switch gate
-xgp2 GP DS GPL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-down
-xgp3 GPL GN VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ interlock, low threshold for the low-swing gate
-xgp4 GP QC GCL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-down
-xgn0 GNH QC VSWH VSWH sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise into the switch gate
-xgn1 GN QD GNH VSWH sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise into the switch gate
-xgn2 GN QD GNL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-down
-xgn3 GNL GP VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ interlock, low threshold for the low-swing gate
-xgn4 GN QC GCL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-down
-xgc0 GCL GC VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ interlock shared by gp and gn
-xgc1 GC CS VSWH VSWH sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ fast rise into the switch gate
-xgc2 GC CS GXL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pull-down
-xgc3 GXL GP VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ interlock
-xgc4 GXL GN VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ interlock
+* pull-downs, each gated by an output that takes over
+* an output falls only once its successor is well up, so the switches make before they break
+* narrow enough for the rising output to win, wide enough for a fall within 0.4 ns at ss
+xd0 GP GN VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd1 GP GC VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd2 GN GP VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3 GN GC VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4 GC GP VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd5 GC GN VSWL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends unit_driver

@@ -13,12 +13,13 @@ package rinsetrim_pkg;
     localparam int RUN_CLOCKS  = 25;
     localparam int RUN_SAMPLE_LAST = 22;
 
-    // WAKE slot length by RANGE 0..3
+    // WAKE slot length by RANGE 0..3. The memory loop slows at the lower ranges, but
+    // 14 clocks keep READY within 2.7 us of EN at RANGE 0.
     function automatic logic [5:0] wake_clocks(input logic [1:0] range_sel);
         case (range_sel)
-            2'd0:    return 6'd20;
-            2'd1:    return 6'd16;
-            2'd2:    return 6'd14;
+            2'd0:    return 6'd14;
+            2'd1:    return 6'd14;
+            2'd2:    return 6'd13;
             default: return 6'd12;
         endcase
     endfunction

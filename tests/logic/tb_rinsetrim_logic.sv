@@ -159,7 +159,7 @@ module tb_rinsetrim_logic;
         run_codes(40);
         @(negedge clk) range_sel = 2'd0;
         wait (ready === 1'b0);
-        expect_wake("wake-up after a change to RANGE 0, from READY falling", 40 + 16 * 20);
+        expect_wake("wake-up after a change to RANGE 0, from READY falling", 40 + 16 * 14);
         run_codes(16 * 25);
 
         $display("%0d checks, %0d errors", checks, errors);

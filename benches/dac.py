@@ -1,0 +1,231 @@
+"""Whole-converter bench: wake-up, MSB-transition INL and power of one mismatch sample."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rinsetrim import linearity, waveform  # noqa: E402
+
+PERIOD = 10e-9
+FIRST_EDGE = 20e-9
+EN_RISE = 103e-9
+READY_CLOCKS = 235
+FINAL_CLOCKS = 25
+SETTLE_FRACTION = 0.5
+LOAD_PF = 0.5
+RANDOM_CODES = 64
+SEED = 11
+
+SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd"]
+
+
+def msb_codes():
+    codes = [0, 255]
+    for k in range(1, 16):
+        codes += [16 * k - 1, 16 * k]
+    return codes
+
+
+def schedule():
+    """Code of every clock, from the first edge on."""
+    hold_clocks = round(EN_RISE / PERIOD) + READY_CLOCKS + 2 * FINAL_CLOCKS + 10
+    codes = [255] * hold_clocks
+    steps = []
+    for code in msb_codes():
+        steps.append((len(codes), code))
+        codes += [code] * 3
+    random_start = len(codes)
+    codes += list(np.random.default_rng(SEED).integers(0, 256, RANDOM_CODES))
+    codes += [255] * 4
+    return codes, hold_clocks, steps, random_start
+
+
+def digital_pwl(bits, change_offset, vdd):
+    """PWL of a bit sequence, one value a clock, changing change_offset after each rising edge."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            when = FIRST_EDGE + index * PERIOD + change_offset
+            points += [(when - 50e-12, bits[index - 1]), (when + 50e-12, bits[index])]
+    return " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points)
+
+
+def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
+    lines = [
+        "* rinsetrim-dac whole-converter bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/cells/rinsetrim_core.spice"',
+        "",
+        f"vavdd avdd 0 {vdd}",
+        f"vdvdd dvdd 0 {dvdd}",
+        "* reference from a supply of its own, so supply currents exclude it",
+        f"vrefsup refsup 0 {vdd}",
+        "iiref refsup iref 20u",
+        "",
+        "* pins through real source impedances with 100 ps edges",
+        f"vclk clkpin 0 pulse(0 {dvdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+        "rclk clkpin clk 100",
+        f"ven enpin 0 pwl(0 0 {EN_RISE - 50e-12:.4e} 0 {EN_RISE + 50e-12:.4e} {dvdd})",
+        "ren enpin en 1k",
+        f"vrange rangepin 0 {dvdd}",
+        "rrange0 rangepin range0 1k",
+        "rrange1 rangepin range1 1k",
+    ]
+    for bit in range(8):
+        bits = [(int(code) >> bit) & 1 for code in codes]
+        lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, 3e-9, dvdd)})")
+    pins = " ".join([f"d{bit}" for bit in range(7, -1, -1)] + ["range1", "range0", "resetn", "clk"])
+    digital_pins = " ".join(f"q{name}" for name in pins.split())
+    outputs = (["ready", "pre"] + [f"lsb{k}" for k in range(3, -1, -1)] + [f"smp{j}" for j in range(15, -1, -1)]
+               + [f"cal{j}" for j in range(15, -1, -1)] + [f"dat{j}" for j in range(15, -1, -1)])
+    lines += [
+        "",
+        "* logic in Icarus, behind bridges with 100 ps edges and 1 kOhm outputs",
+        f".model tologic adc_bridge(in_low={dvdd / 2:g} in_high={dvdd / 2:g} rise_delay=1p fall_delay=1p)",
+        f".model fromlogic dac_bridge(out_low=0 out_high={dvdd:g} out_undef={dvdd / 2:g} t_rise=100p t_fall=100p)",
+        '.model rinsetrim d_cosim simulation="ivlng" sim_args=["logic.vvp"]',
+        f"ain [{pins}] [{digital_pins}] tologic",
+        f"alogic [{digital_pins}] [{' '.join('l' + name for name in outputs)}] rinsetrim",
+        f"aout [{' '.join('l' + name for name in outputs)}] [{' '.join('b' + name for name in outputs)}] fromlogic",
+    ]
+    lines += [f"rb{name} b{name} {name} 1k" for name in outputs]
+    core = (["avdd", "dvdd", "0", "iref", "clk", "en", "range0", "range1", "ioutp", "ioutn"]
+            + [f"dat{j}" for j in range(16)] + [f"cal{j}" for j in range(16)] + [f"smp{j}" for j in range(16)]
+            + [f"lsb{k}" for k in range(4)] + ["pre", "vddl", "resetn"])
+    lines += [
+        "",
+        f"xcore {' '.join(core)} rinsetrim_core",
+        "* the logic's own rail load and the tile inputs",
+        "cvddl vddl 0 2p",
+        f"ctilep ioutp 0 {LOAD_PF}p",
+        f"ctilen ioutn 0 {LOAD_PF}p",
+        "",
+        ".options klu",
+        ".control",
+        "save v(ioutp) v(ioutn) v(ready) i(vavdd) i(vdvdd)",
+        f"tran 0.1n {stop:.4e} 0 0.5n",
+        "let outn_minus_outp = v(ioutn) - v(ioutp)",
+        "let iavdd = -i(vavdd)",
+        "let idvdd = -i(vdvdd)",
+        "set wr_singlescale=false",
+        f"wrdata {wrdata} {' '.join(SAVED)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def falling_edge(clock_index):
+    return FIRST_EDGE + clock_index * PERIOD + PERIOD / 2
+
+
+def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
+    output = vectors["outn_minus_outp"]
+
+    # levels at the end of the third clock of each step
+    levels = {}
+    for start, code in steps:
+        at = falling_edge(start + 3) - 0.2e-9
+        levels[code] = float(waveform.sample(time, output, at)[0])
+    msb_inl, _ = linearity.msb_transition_inl(levels)
+    lsb_volts = (levels[255] - levels[0]) / 255
+
+    # final full scale: the last RUN slot of the hold, averaged
+    ready_index = np.flatnonzero(vectors["ready"] > dvdd / 2)
+    if ready_index.size == 0:
+        raise SystemExit("dac: READY never rose")
+    ready_time = time[ready_index[0]]
+    ends = np.array([falling_edge(index) - 0.2e-9 for index in range(1, hold_clocks)])
+    if ends[-1] < ready_time + 2 * FINAL_CLOCKS * PERIOD:
+        raise SystemExit("dac: the full-scale hold ends too soon after READY")
+    samples = waveform.sample(time, output, ends)
+    final = samples[-FINAL_CLOCKS:].mean()
+
+    # wake-up: the first clock after which every end-of-period sample stays within half an LSB
+    outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
+    settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
+    wakeup = settled_at - EN_RISE
+
+    # supply power over the random codes, whole clocks
+    start, stop = falling_edge(random_start), falling_edge(random_start + RANDOM_CODES)
+    inside = (time >= start) & (time <= stop)
+    avdd_power = np.trapezoid(vectors["iavdd"][inside] * vdd, time[inside]) / (time[inside][-1] - time[inside][0])
+    dvdd_power = np.trapezoid(vectors["idvdd"][inside] * dvdd, time[inside]) / (time[inside][-1] - time[inside][0])
+    toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + RANDOM_CODES], codes[random_start + 1:random_start + RANDOM_CODES + 1]))
+    return {
+        "wakeup_us": wakeup * 1e6,
+        "ready_us": (ready_time - EN_RISE) * 1e6,
+        "msb_inl_lsb": msb_inl,
+        "final_fs_v": final,
+        "lsb_mv": lsb_volts * 1e3,
+        "analog_avdd_mw": avdd_power * 1e3,
+        "analog_dvdd_mw": dvdd_power * 1e3,
+        "input_density": toggles / (8 * RANDOM_CODES),
+    }, levels
+
+
+def logic_power_mw(density, folder, corner_lib):
+    """Power of the synthesised logic from OpenSTA at the run's input activity."""
+    netlist = ROOT / "build/logic/rinsetrim_logic.v"
+    if not netlist.is_file():
+        raise SystemExit(f"dac: {netlist} is missing; run make first")
+    script = folder / "power.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {corner_lib}",
+        f"read_verilog {netlist}",
+        "link_design rinsetrim_logic",
+        f"create_clock -name clk -period {PERIOD * 1e9:g} [get_ports clk]",
+        "set_power_activity -input -activity 0.1",
+        f"set_power_activity -input_ports [get_ports d*] -density {density / PERIOD * 1e-9:g}",
+        "set_power_activity -input_ports [get_ports {resetn range_sel*}] -density 0",
+        "report_power",
+        "exit",
+    ]) + "\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    (folder / "power.log").write_text(run.stdout + run.stderr)
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["Total"] and len(words) >= 5:
+            return float(words[4]) * 1e3
+    raise SystemExit("dac: OpenSTA printed no total power; see power.log")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", vdd))
+    image = ROOT / "build/cosim/rinsetrim_cosim.vvp"
+    if not image.is_file():
+        raise SystemExit(f"dac: {image} is missing; run make first")
+    link = folder / "logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+
+    codes, hold_clocks, steps, random_start = schedule()
+    stop = FIRST_EDGE + len(codes) * PERIOD
+    (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    run = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "Error" in run.stdout:
+        raise SystemExit(f"dac: ngspice failed (exit {run.returncode}); see {folder}/ngspice.log")
+
+    time, vectors = waveform.read_wrdata(folder / "dac.wrdata", SAVED)
+    figures, levels = measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd)
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    lib = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_n40C_1v95"}.get(process, "tt_025C_1v80")
+    figures["logic_mw"] = logic_power_mw(figures["input_density"], folder,
+                                         f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{lib}.lib")
+    figures["power_mw"] = figures["analog_avdd_mw"] + figures["analog_dvdd_mw"] + figures["logic_mw"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, and the findings below were fixed in the
+plan. A second set of cases (C1 to C5) came from a later reading of the plan and the specification; each was
+taken as far as the first cut allows. Every entry names the test or run that covers it and its status in the
+current schematic. Figures quoted here come from schematic simulations named in the last column.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The memory diode closed on node X, so in calibration the CAL switch passed only the coarse current and
+       each cell stored about 1.5 LSB low.
+     - high
+     - The sample switch ties the hold node to the CAL bus, so X stays below the CAL switch in both modes.
+     - cell bench prints vx_cal, vx_run, vcal and err_lsb at every corner; cal bench.
+     - fixed; X in calibration sits about 0.1 V below the bus because the CAL switch is in triode there
+   * - R2
+     - A regular-threshold sample switch had megohms of on-resistance at ss, 1.62 V, -40 C, and the loop lost
+       its phase margin.
+     - high
+     - nfet_01v8_lvt memory transistor, sample switch and dummy; Ron times C_hold at most 1.5 ns.
+     - loop bench at ss_n40C_1v62 with the trim at both ends (`--at trim=-1.6e-6` and `1.6e-6`).
+     - fixed; see the loop results below
+   * - R3
+     - Reference units and a plain pfet mirror could not meet the DNL limit, and the mirror had no headroom.
+     - high
+     - Reference units of four unit areas, a pfet_01v8_lvt mirror of 250 um2 per device, mirror gate preset
+       during BIAS.
+     - bias bench prints ref_headroom_v; model bench with mirror mismatch.
+     - circuit fixed and headroom recorded below; the model is not built yet
+   * - R4
+     - A short EN glitch emptied the memory gates while READY stayed high, and EN low with CLK stopped left the
+       sequencer unreset.
+     - high
+     - EN reaches the logic as an asynchronous reset released through two stages, and clears READY.
+     - logic testbench (tests/logic) with an EN glitch and EN low with CLK stopped.
+     - fixed in the logic; the whole-converter run of the second case at ss_n40C_1v62 is not made yet
+   * - R5
+     - The logic's leakage and a running clock broke the 2 uA power-down limit.
+     - high
+     - The logic sits on a rail switched by a pfet_01v8_hvt header in power_ctl; its reset is held until the
+       rail is up; driver inputs are cleared in power-down.
+     - pd bench at ff_85C_1v98 printing analog, driver and logic parts.
+     - fixed; figure in the results table of the README
+   * - R6
+     - CI time was over budget once planted faults and extracted reruns were counted.
+     - medium
+     - Budget every run within 170 CPU-minutes.
+     - CPU time of each bench, recorded in the README.
+     - open: the whole-converter bench is far over its 8 CPU-minute budget
+   * - R7
+     - A combinational SMP decode could glitch at a slot boundary and move a held gate.
+     - medium
+     - SMP is the decoded CAL bit ANDed with a registered sample phase that is low whenever the cell changes.
+     - logic testbench checks pulse width and slot boundaries; gate-level runs with delays.
+     - fixed in the logic; gate-level runs are not made yet
+   * - R8
+     - At RANGE 0 the fixed hold-node errors come to about 0.27 LSB.
+     - medium
+     - Longer WAKE slots at the lower ranges. The memory path keeps its transconductance at every RANGE, so
+       its loop slows only a little there, and the slots are 12, 13, 14 and 14 clocks at RANGE 3, 2, 1 and 0
+       (see C2).
+     - whole-converter run and model at RANGE 0, for the datasheet.
+     - slots built in the logic; the RANGE 0 runs are not made yet
+   * - R9
+     - Sampled noise of the loop is larger than kT/C alone.
+     - low
+     - Budget 0.035 LSB, taken from a .noise run at each corner and labelled as an estimate.
+     - .noise of the cell bench in sample mode at ff_85C_1v98.
+     - not run yet
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - No.
+     - Case
+     - Handling
+     - Status
+   * - C1
+     - The logic's decode must reach the drivers' falling-edge register within half a clock, which an output
+       delay against the rising edge does not check.
+     - The logic's flow must constrain DAT, CAL and LSB against the falling CLK edge, with the drivers' setup,
+       clock skew, minimum high time and the header's drop.
+     - open; the logic's OpenROAD flow is not built yet
+   * - C2
+     - At RANGE 0 the sequencer reaches READY 363 clocks after EN (3.63 us), over the 3 us wake-up limit.
+     - Keep every WAKE slot short enough at each RANGE, and run the wake-up bench at RANGE 0.
+     - fixed in the logic: READY rises 267 clocks (2.67 us) after EN at RANGE 0, checked in the logic
+       testbench; the whole-converter run at RANGE 0 is not made yet
+   * - C3
+     - A final value taken just after READY can hide a common calibration error that the RUN rotation removes
+       later.
+     - Take the final level after a whole RUN rotation past READY.
+     - open; the dac bench takes its final level from the last RUN slot of a hold that ends 0.6 us after READY,
+       because a whole rotation doubles the run's CPU time
+   * - C4
+     - No row judges cells recalibrated while other cells switch codes at full rate.
+     - Follow WAKE with a RUN rotation under large code steps in the cal bench.
+     - open
+   * - C5
+     - The agreement row compares the model with the transistors on the same cell currents, so it can pass by
+       construction.
+     - The model gets only LSB-unit, reference and uncalibrated cell currents and predicts the calibrated ones.
+     - open; the model is not built yet
