@@ -129,10 +129,11 @@ def falling_edge(clock_index):
 def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
     output = vectors["outn_minus_outp"]
 
-    # levels at the end of the third clock of each step
+    # a code applied in clock n reaches the output at the falling edge of clock n + 1,
+    # so the last of its three output periods ends at the falling edge of clock n + 4
     levels = {}
     for start, code in steps:
-        at = falling_edge(start + 3) - 0.2e-9
+        at = falling_edge(start + 4) - 0.2e-9
         levels[code] = float(waveform.sample(time, output, at)[0])
     msb_inl, _ = linearity.msb_transition_inl(levels)
     lsb_volts = (levels[255] - levels[0]) / 255

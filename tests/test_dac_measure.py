@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import dac  # noqa: E402
+
+
+def synthetic_run(wake_settled, unit_error_code=None):
+    """An ideal converter output for the bench's schedule, with a wake-up that settles at a known time."""
+    codes, hold_clocks, steps, random_start = dac.schedule()
+    lsb = 2e-3
+    time = np.arange(0, dac.FIRST_EDGE + len(codes) * dac.PERIOD, 0.05e-9)
+    output = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        # output of clock index's code starts at the next falling edge
+        begin = dac.falling_edge(index + 1)
+        level = code * lsb + (0.7 * lsb if unit_error_code and code >= unit_error_code else 0)
+        output[time >= begin] = level
+    # full scale approaches its final level during the wake-up
+    waking = time < wake_settled
+    output[waking] -= 10 * lsb * (wake_settled - time[waking]) / wake_settled
+    ready = np.where(time > dac.EN_RISE + dac.READY_CLOCKS * dac.PERIOD, 1.8, 0.0)
+    vectors = {"outn_minus_outp": output, "ready": ready, "iavdd": np.full_like(time, 1e-3), "idvdd": np.full_like(time, 2e-4)}
+    return time, vectors, codes, hold_clocks, steps, random_start
+
+
+def test_wakeup_and_inl_of_a_known_output():
+    settled = 2.0e-6
+    figures, levels = dac.measure(*synthetic_run(settled), 1.8, 1.8)
+    # within half an LSB once the 10-LSB ramp has 1/20 of its time left
+    expected = settled - settled / 20 - dac.EN_RISE
+    assert figures["wakeup_us"] == pytest.approx(expected * 1e6, abs=0.011)
+    assert figures["msb_inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["lsb_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["analog_avdd_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_step_error_is_found_on_its_side_of_the_transition():
+    figures, levels = dac.measure(*synthetic_run(2.0e-6, unit_error_code=128), 1.8, 1.8)
+    # 0.7 LSB added from code 128 on: the endpoint line takes 128/255 of it, in its own slightly larger LSB
+    assert figures["msb_inl_lsb"] == pytest.approx(0.7 * (127 / 255) / (1 + 0.7 / 255), rel=1e-9)
+    assert levels[128] - levels[127] == pytest.approx(1.7 * 2e-3, rel=1e-9)
+
+
+def test_missing_ready_fails():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    vectors["ready"] = np.zeros_like(time)
+    with pytest.raises(SystemExit, match="READY"):
+        dac.measure(time, vectors, *rest, 1.8, 1.8)

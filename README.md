@@ -1,0 +1,99 @@
+# rinsetrim-dac
+
+rinsetrim-dac is an 8-bit, 100 MS/s current-steering DAC hard macro on SKY130 that drives input
+activations into analog compute-in-memory tiles. It wakes from power-down to a calibrated, settled output
+within 3 us, because the tiles sleep between inference bursts. The four MSBs drive 15 thermometer units of
+32 uA served by 16 switched-current memory cells: 15 carry the signal while the 16th is recalibrated against a
+common reference, in rotation, so the output never loses a unit. The four LSBs drive a binary segment of
+cascoded sources. The LSB is 2 uA and full scale 510 uA, into a 1 kOhm res_high_po load on each output side,
+from 1.62 V to 1.98 V over -40 C to 85 C.
+
+```
+            D[7:0] EN RANGE[1:0] CLK
+                 |      |
+        +--------v------+---------+      +-----------+
+        | rinsetrim_logic         |      | bias_gen  |<-- IREF (20 uA)
+        | on a switched rail:     |      | cal_ref   |--> CAL bus (32 uA)
+        | input register, decode, |      +-----+-----+
+        | rotation, sequencer     |            | VBN VBC VPRE VSWH VSWL
+        +----+-----------+--------+            |
+   DAT,CAL x16|    SMP x16|  LSB x4            |
+        +----v-----------|--------+   +--------v-----------------+
+        | unit_driver x20         |   | msb_array: 16 x msb_cell  |
+        | retiming on CLK falling |-->| coarse source + memory    |
+        | low-swing outputs       |   | path + switches P/N/CAL   |
+        | power_ctl: clock, PD,   |-->| lsb_segment: 1,2,4,8 units|
+        | logic header, reset     |   +------+-------------+-----+
+        +-------------------------+          | IOUTP       | IOUTN
+                                          load (2 x 1 kOhm to AVDD)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above is from a schematic simulation (no layout is drawn yet) in the sign-off run named in its
+row. The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
+not met, and every part not built yet, is listed with its reason in signoff/pending.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD | supply | analog supply, 1.62 V to 1.98 V |
+| DVDD | supply | drivers, retiming registers and, through a header switch, the logic |
+| VSS | ground | common ground |
+| IREF | input | 20 uA into the pin, at most 1.0 V, dumped to VSS in power-down |
+| CLK | input | sample clock, 100 MHz |
+| D[7:0] | input | code, registered on the rising edge of CLK |
+| EN | input | power-down while low; resets the logic at once and is released through two synchroniser stages |
+| RANGE[1:0] | input | full scale of 0.5, 0.67, 0.8 or 1.0 times 510 uA for 0 to 3; a change reruns the wake-up |
+| READY | output | high once the wake-up calibration has finished |
+| IOUTP, IOUTN | output | differential output, each with 1 kOhm to AVDD on chip |
+
+The output changes after the falling edge of CLK that follows the registering edge (latency 1.5 cycles).
+
+## Calibration sequence
+
+| State | Length | Action |
+|---|---|---|
+| OFF | while EN is low | bias gates, IREF, hold nodes and driver rails clamped; the logic's rail is off |
+| BIAS | 40 clocks | clamps released, hold nodes preset to VPRE, bias lines settle |
+| WAKE | 16 slots of 12 clocks (13, 14, 14 at RANGE 2, 1, 0) | cells 0 to 15 calibrated in turn, SMP high from clock 1 to the slot's last clock but one |
+| RUN | slots of 25 clocks | READY high, the rotation continues, SMP high from clock 1 to 22 |
+
+EN is synchronised in 3 clocks, so READY rises 235 clocks after EN at RANGE 3 and 267 at RANGE 0.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, with the reason for each device size beside it |
+| rtl/ | rinsetrim_logic in SystemVerilog, and the wrapper used by ngspice's d_cosim |
+| benches/ | ngspice decks and the command benches of the whole converter |
+| rinsetrim/ | Python package: wrdata reading, clocked sampling, endpoint INL and DNL |
+| tests/ | pytest tests, the logic testbench (tests/logic) and inputs written for them (tests/cases) |
+| flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| doc/ | design review table and design notes |
+
+## Tools
+
+The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys with
+read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the
+sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
+
+| Command | Action |
+|---|---|
+| `make` | compiles the logic for d_cosim and synthesises it, printing its flip-flop and cell counts |
+| `make sim` | runs the whole-converter bench at tt and writes doc/dac_tt.png |
+| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+
+The logic enters ngspice through d_cosim with its outputs split into two vectors of 27 bits. A single 54-bit
+output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in the Verilator shim.
+
+## Bench CPU time
+
+CPU_TABLE
