@@ -77,18 +77,14 @@ xrin IREF nin VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xrisol nin VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * vbn buffer, unity-gain ota with its output on the line
-* the tail is also the largest current the buffer can sink, and the line must shed about 2.4 pC
-* when every cascode source node comes up from VSS at once
-* 16 lsb units, 32 uA tail
-xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 4 lsb units, 8 uA tail
+xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * long, for a low systematic offset
-xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt, keeps the input pair in saturation at ss, 1.62 V
-xvla nva nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xvlb VBN nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* line decoupling, halves the step from the cascode source charge
-xvnc VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+xvla nva nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvlb VBN nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * until VBC is up the cascoded segments cannot close the loop, so an uncascoded diode at the
 * same density does it, and lets go once VBC rises above IREF
 * four segments at their density, 20 uA
@@ -98,10 +94,6 @@ xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58
 xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wake-up charge of the VBN line
 xhelp AVDD nin VBN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* limits how far the IREF node can fall while the buffer slews the line down, because the node
-* integrates the excess segment current and the line undershoots by as much on the way back
-* off in operation, with VBC about 0.3 V above IREF
-xvaw AVDD VBC IREF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos bias line
 * 4 lsb units, 8 uA, no cascode so it starts before VBC
@@ -129,15 +121,13 @@ xrbcisol ninc VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xbch AVDD ninc VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vbc buffer, as on VBN
-* 16 lsb units, 32 uA tail
-xct nct VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xca nca ninc nct VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcb VBC VBC nct VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 4 lsb units, 8 uA tail
+xct nct VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xca nca ninc nct VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb VBC VBC nct VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt, the output keeps 0.42 V across it at ss, 1.62 V
-xcla nca nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xclb VBC nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* line decoupling, the cascode gates alone are about 3 pF
-xvcc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xcla nca nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclb VBC nca AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * memory preset VPRE
 * replica of the msb_cell memory path at the mid-trim current, gate tied to the cascode drain

@@ -118,3 +118,27 @@ Cases of the second reading
        construction.
      - The model gets only LSB-unit, reference and uncalibrated cell currents and predicts the calibrated ones.
      - open; the model is not built yet
+
+Records at the slow corner
+--------------------------
+
+Both records come from `signoff sim` runs of the schematic at ss_n40C_1v62 (1.62 V, -40 C, high resistors and
+capacitors).
+
+The loop bench with the trim at the two ends of its range (`--at trim=-1.6e-6` and `--at trim=1.6e-6`):
+
+==================  ===========  ===========
+Figure              Trim bottom  Trim top
+==================  ===========  ===========
+phase margin        82.5 deg     80.5 deg
+unity-gain freq.    12.5 MHz     26.1 MHz
+sample switch Ron   1299 Ohm     2036 Ohm
+C_hold              110.6 fF     117.4 fF
+Ron times C_hold    0.14 ns      0.24 ns
+loop time constant  12.7 ns      6.1 ns
+hold node           0.519 V      0.615 V
+==================  ===========  ===========
+
+The bias bench gives the headroom of cal_ref (Vds - Vdsat) as 0.202 V for the worst reference unit source,
+0.114 V for the worst unit cascode and 0.311 V for the pfet_01v8_lvt mirror and its cascodes, with the mirror
+input at 0.569 V and 31.91 uA on the CAL bus.
