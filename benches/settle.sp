@@ -113,25 +113,26 @@ ctilen ioutn 0 0.5p
 save v(ioutp) v(ioutn)
 tran 0.1n 890n 0 0.1n
 
-* levels at the end of each hold
-meas tran vp_high find v(ioutp) at=765n
-meas tran vn_high find v(ioutn) at=765n
-meas tran vp_low find v(ioutp) at=885n
-meas tran vn_low find v(ioutn) at=885n
+* levels at the end of each hold, just ahead of the falling edge
+meas tran vp_high find v(ioutp) at=764.5n
+meas tran vn_high find v(ioutn) at=764.5n
+meas tran vp_low find v(ioutp) at=884.5n
+meas tran vn_low find v(ioutn) at=884.5n
 let lsb_p = abs(vp_low - vp_high) / 255
 let lsb_n = abs(vn_high - vn_low) / 255
 
-* last time each side lies more than half an LSB from its final level
+* last time each side lies more than half an LSB from its final level within the
+* period of the step, so the clock feedthrough of later edges is not counted
 let err_p_up = abs(v(ioutp) - vp_high)
 let err_n_up = abs(v(ioutn) - vn_high)
 let err_p_down = abs(v(ioutp) - vp_low)
 let err_n_down = abs(v(ioutn) - vn_low)
 let band_p = lsb_p / 2
 let band_n = lsb_n / 2
-meas tran tp_up when err_p_up=band_p cross=last from=665n to=765n
-meas tran tn_up when err_n_up=band_n cross=last from=665n to=765n
-meas tran tp_down when err_p_down=band_p cross=last from=785n to=885n
-meas tran tn_down when err_n_down=band_n cross=last from=785n to=885n
+meas tran tp_up when err_p_up=band_p cross=last from=665n to=674.5n
+meas tran tn_up when err_n_up=band_n cross=last from=665n to=674.5n
+meas tran tp_down when err_p_down=band_p cross=last from=785n to=794.5n
+meas tran tn_down when err_n_down=band_n cross=last from=785n to=794.5n
 
 * falling edges after the registering edges at 660 ns and 780 ns
 let settle_p_up = (tp_up - 665n) * 1e9
