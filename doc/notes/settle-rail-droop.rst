@@ -14,3 +14,32 @@ edge, VSWH drops by 30 mV and VSWL rises by 17 mV, and node X of every cell foll
 While X recovers, the switches draw the extra charge from the output. A larger VSWH and VSWL decoupling
 capacitor, or a regulator that recovers within a nanosecond, is the fix, and it must not slow the rails'
 start-up after power-down, which already takes about 300 ns of the 400 ns BIAS state.
+
+Decoupling trials
+-----------------
+
+Each trial changed the VSWH and VSWL parts of bias_gen only. The settle figure comes from the settle
+testbench at tt, the start-up times (VSWH and VSWL within 10 mV of their final level after PD falls) and the
+wake errors from the bias testbench at tt.
+
+==============================================  ========  ========  ========  ==========  ==========
+bias_gen                                        settle    VSWH up   VSWL up   wake 450    wake 600
+==============================================  ========  ========  ========  ==========  ==========
+12 + 12 capacitors, 21.6 pF each rail           8.9 ns    230 ns    728 ns    -0.144 %    -0.005 %
+36 + 24 capacitors, pass stage x3, xslb W 4 um  5.36 ns   230 ns    591 ns    -0.139 %    -0.0001 %
+==============================================  ========  ========  ========  ==========  ==========
+
+The second row has 64.8 pF on VSWH and 43.2 pF on VSWL (60 capacitors of 30 um x 30 um, 54000 um2 of MIM
+against 21600 um2). Its pass stage (xcs, xcl and xpass) is three times wider at the same ratio, so VSWH
+still charges at about 1.2 mA at wake-up, and xslb is four times wider. On the full-scale edge VSWH drops by
+11 mV and VSWL rises by 8 mV, and the output no longer undershoots. The settle times are 5.36, 4.69, 4.87
+and 5.31 ns (p up, n up, p down, n down).
+
+This version is not adopted. In the whole core VSWH follows the VBN overshoot after wake-up (1.58 V at
+440 ns after EN rises) and only the 10 uA bleed brings it down, which takes three times longer on the larger
+capacitor. At the step VSWH was still 100 mV above its 1.435 V level and X 85 mV high, so the settle figure
+above was not taken at the operating point, and VSWH was still 40 mV high at 880 ns. A 20 uA bleed shortens
+the decay but moves the wake error at 600 ns to -0.016 %. A pfet sink from VSWH to VSS with its gate on the
+error amplifier output (W = 4 um, L = 0.5 um, body on AVDD) barely conducts, because that node falls only to
+0.37 V. VSWH needs a sink that discharges the larger capacitor at about the pass stage's rate before a
+larger decoupling can be used.
