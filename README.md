@@ -30,10 +30,39 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Figure | Limit | At tt | Worst over corners and samples | Status |
+|---|---|---|---|---|---|
+| cal_error | cal.error_lsb | at most 0.25 LSB | 0.047 LSB (8 samples) | 0.073 LSB at ff_85C_1v98 | met |
+| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | 0.0004 LSB (not a row corner) | 0.0074 LSB at ff_85C_1v98 | met |
+| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.7 deg | 81.3 deg at ss_n40C_1v62 | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.098 LSB (2 samples) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.098 LSB | 0.138 LSB at ff_85C_1v98 | met |
+| wakeup | dac.wakeup_us | at most 3 us | 2.00 us | 2.00 us at tt and ff | met |
+| settle | settle.time_ns | at most 8 ns | 8.93 ns | 9.18 ns at ff_85C_1v98 | open |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | 0.045 uA (not a row corner) | 0.197 uA at ff_85C_1v98 | met |
+| power | dac.power_mw | at most 3.6 mW at tt | 1.70 mW (2 samples) | | met |
+| model_agreement, inl, dnl, sfdr | model bench | | | | not built |
+| sequencer rows | seq benches and flow | | | | not built |
 
-Every figure above is from a schematic simulation (no layout is drawn yet) in the sign-off run named in its
-row. The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
+The figures come from `signoff run signoff/rinsetrim.toml` in `.ci/run` on a clean clone, which ended SIGNOFF
+OPEN (the schematic, with the locked limits and fixed seeds); the two tt figures marked as not a row corner come from `signoff sim` of the cell and pd benches at
+tt_27C_1v80 on the same cells. The whole-converter figures (function, wakeup, power) each come from one mismatch
+sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to the first
+clock after which every end-of-period sample at code 255 stays within 0.5 LSB of the level averaged over the
+last RUN slot of the hold; READY itself rises 2.35 us after EN. The step settling is taken within the period of
+the step, from the falling clock edge, with the cells at their preset currents. power_mw is the AVDD and DVDD
+power of the transistors over 64 pseudo-random codes, plus the logic's power from OpenSTA on the synthesised
+netlist (0.20 mW of the 1.70 mW).
+
+Every figure above is from a schematic simulation; no layout is drawn yet.
+
+![Wake-up and code steps](doc/dac_tt.png)
+
+The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic): the output at code 255
+from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.45 us, then the
+MSB-transition steps and the pseudo-random codes.
+
+The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
 not met, and every part not built yet, is listed with its reason in signoff/pending.
 
 ## Pins
@@ -80,8 +109,8 @@ EN is synchronised in 3 clocks, so READY rises 235 clocks after EN at RANGE 3 an
 ## Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys with
-read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the
-sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
+read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (and Matplotlib for
+`make sim`), and the sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
@@ -96,4 +125,18 @@ output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in
 
 ## Bench CPU time
 
-CPU_TABLE
+Measured in the sign-off run above, one ngspice thread for each run, on 8 cores shared by all runs (wall time
+of each run).
+
+| Bench | Runs in CI | Minutes each | Holds |
+|---|---|---|---|
+| cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
+| loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
+| cal | 24 | 1.4 to 1.6 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 6.5 to 6.8 | rinsetrim_core, logic in Icarus |
+| pd | 1 | 1.1 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
+| dac | 6 | 31 to 35 | rinsetrim_core, logic in Icarus |
+
+The whole of `.ci/run` took 226 CPU-minutes and 35 minutes on 8 cores. One dac run is about four times its
+budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes. The 20 drivers and 16 cells make
+about 1000 transistors, and the 4.8 us transient needs about 80 time steps in every clock period.
