@@ -17,6 +17,7 @@ FIRST_EDGE = 20e-9
 EN_RISE = 103e-9
 READY_CLOCKS = 235
 FINAL_CLOCKS = 25
+WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
 RANDOM_CODES = 64
@@ -34,7 +35,7 @@ def msb_codes():
 
 def schedule():
     """Code of every clock, from the first edge on."""
-    hold_clocks = round(EN_RISE / PERIOD) + READY_CLOCKS + 2 * FINAL_CLOCKS + 10
+    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + 2 * FINAL_CLOCKS
     codes = [255] * hold_clocks
     steps = []
     for code in msb_codes():
@@ -149,8 +150,14 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
     samples = waveform.sample(time, output, ends)
     final = samples[-FINAL_CLOCKS:].mean()
 
-    # wake-up: the first clock after which every end-of-period sample stays within half an LSB
+    # wake-up: the first clock after which every end-of-period sample stays within half an LSB.
+    # The final slot starts after the limit, so a wake-up beyond it is seen, and an output
+    # still moving inside the final slot has not woken up at all.
+    if ends[-FINAL_CLOCKS] < EN_RISE + WAKEUP_LIMIT:
+        raise SystemExit("dac: the final slot starts before the wake-up limit, so a late wake-up would go unseen")
     outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
+    if outside.size and outside[-1] >= len(samples) - FINAL_CLOCKS:
+        raise SystemExit("dac: the full-scale output is still moving in the final slot")
     settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
     wakeup = settled_at - EN_RISE
 

@@ -134,11 +134,22 @@ meas tran tn_up when err_n_up=band_n cross=last from=665n to=674.5n
 meas tran tp_down when err_p_down=band_p cross=last from=785n to=794.5n
 meas tran tn_down when err_n_down=band_n cross=last from=785n to=794.5n
 
+* a side still outside the band at the end of the period has not settled in it,
+* whatever its last crossing, so it counts the whole period
+meas tran ep_up find err_p_up at=674.5n
+meas tran en_up find err_n_up at=674.5n
+meas tran ep_down find err_p_down at=794.5n
+meas tran en_down find err_n_down at=794.5n
+let open_p_up = ep_up gt band_p
+let open_n_up = en_up gt band_n
+let open_p_down = ep_down gt band_p
+let open_n_down = en_down gt band_n
+
 * falling edges after the registering edges at 660 ns and 780 ns
-let settle_p_up = (tp_up - 665n) * 1e9
-let settle_n_up = (tn_up - 665n) * 1e9
-let settle_p_down = (tp_down - 785n) * 1e9
-let settle_n_down = (tn_down - 785n) * 1e9
+let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up - 665n) * 1e9
+let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up - 665n) * 1e9
+let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down - 785n) * 1e9
+let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down - 785n) * 1e9
 let time_ns = max(max(settle_p_up, settle_n_up), max(settle_p_down, settle_n_down))
 let lsb_mv = (lsb_p + lsb_n) * 500
 print settle_p_up settle_n_up settle_p_down settle_n_down lsb_mv time_ns

@@ -21,7 +21,7 @@ xmc X VBC md VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 xch HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * sample switch and dummy
-* ron times hold capacitance about 0.26 ns at ss and cold, top of trim
+* ron times hold capacitance about 0.24 ns at ss and cold, top of trim
 xs CAL SMP HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 0.42 of the switch rather than half: the bus side is the larger capacitance and
 * takes more than half of the channel charge

@@ -51,3 +51,17 @@ def test_missing_ready_fails():
     vectors["ready"] = np.zeros_like(time)
     with pytest.raises(SystemExit, match="READY"):
         dac.measure(time, vectors, *rest, 1.8, 1.8)
+
+
+def test_late_wakeup_is_measured_beyond_the_limit():
+    figures, _ = dac.measure(*synthetic_run(3.3e-6), 1.8, 1.8)
+    assert figures["wakeup_us"] > 3.0
+
+
+def test_output_still_moving_at_the_end_fails():
+    time, vectors, codes, hold_clocks, *rest = synthetic_run(2.0e-6)
+    end = dac.falling_edge(hold_clocks)
+    drifting = (time > end - 20 * dac.PERIOD) & (time < end)
+    vectors["outn_minus_outp"][drifting] += 4e-3 * (time[drifting] - (end - 20 * dac.PERIOD)) / (20 * dac.PERIOD)
+    with pytest.raises(SystemExit, match="still moving"):
+        dac.measure(time, vectors, codes, hold_clocks, *rest, 1.8, 1.8)
