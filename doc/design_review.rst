@@ -107,8 +107,9 @@ Cases of the second reading
      - A final value taken just after READY can hide a common calibration error that the RUN rotation removes
        later.
      - Take the final level after a whole RUN rotation past READY.
-     - open; the dac bench takes its final level from the last RUN slot of a hold that ends 0.6 us after READY,
-       because a whole rotation doubles the run's CPU time
+     - open; the dac bench takes its final level from the last RUN slot of a hold that ends 1.2 us after READY
+       (3.5 us after EN, so a wake-up past the limit is seen), because a whole rotation doubles the run's CPU
+       time
    * - C4
      - No row judges cells recalibrated while other cells switch codes at full rate.
      - Follow WAKE with a RUN rotation under large code steps in the cal bench.

@@ -43,3 +43,12 @@ the decay but moves the wake error at 600 ns to -0.016 %. A pfet sink from VSWH 
 error amplifier output (W = 4 um, L = 0.5 um, body on AVDD) barely conducts, because that node falls only to
 0.37 V. VSWH needs a sink that discharges the larger capacitor at about the pass stage's rate before a
 larger decoupling can be used.
+
+End-of-period check
+-------------------
+
+The settle bench first took the last crossing of the half-LSB band inside the step's period, which reads a
+short time when the output enters the band, leaves it again and is still outside at the next edge. At ss,
+-40 C the side that takes the current read 5.66 ns that way while it was still 2.1 mV (about 1 LSB) from its
+final level at the end of the period. A side outside the band at the end of the period now counts the whole
+period (9.5 ns), and the ss figure is 9.5 ns.

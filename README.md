@@ -49,8 +49,10 @@ OPEN (the schematic, with the locked limits and fixed seeds); the two tt figures
 tt_27C_1v80 on the same cells. The whole-converter figures (function, wakeup, power) each come from one mismatch
 sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to the first
 clock after which every end-of-period sample at code 255 stays within 0.5 LSB of the level averaged over the
-last RUN slot of the hold; READY itself rises 2.35 us after EN. The step settling is taken within the period of
-the step, from the falling clock edge, with the cells at their preset currents. power_mw is the AVDD and DVDD
+last RUN slot of the hold, which runs from 3.27 us to 3.51 us after EN, past the 3 us limit; the bench fails
+if the output still moves in that slot. READY itself rises 2.35 us after EN. The step settling is taken within the period of
+the step, from the falling clock edge, with the cells at their preset currents; a side still outside the band
+at the end of the period counts the whole period. power_mw is the AVDD and DVDD
 power of the transistors over 64 pseudo-random codes, plus the logic's power from OpenSTA on the synthesised
 netlist (0.20 mW of the 1.70 mW).
 
