@@ -35,10 +35,10 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 | cal_error | cal.error_lsb | at most 0.25 LSB | 0.047 LSB (8 samples) | 0.073 LSB at ff_85C_1v98 | met |
 | droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | 0.0004 LSB (not a row corner) | 0.0074 LSB at ff_85C_1v98 | met |
 | cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.7 deg | 81.3 deg at ss_n40C_1v62 | met |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.098 LSB (2 samples) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.098 LSB | 0.138 LSB at ff_85C_1v98 | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.085 LSB (2 samples) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.085 LSB | 0.120 LSB at ff_85C_1v98 | met |
 | wakeup | dac.wakeup_us | at most 3 us | 2.00 us | 2.00 us at tt and ff | met |
-| settle | settle.time_ns | at most 8 ns | 8.93 ns | 9.18 ns at ff_85C_1v98 | open |
+| settle | settle.time_ns | at most 8 ns | 8.93 ns | 9.5 ns at ss_n40C_1v62 (not settled within the period) | open |
 | pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | 0.045 uA (not a row corner) | 0.197 uA at ff_85C_1v98 | met |
 | power | dac.power_mw | at most 3.6 mW at tt | 1.70 mW (2 samples) | | met |
 | model_agreement, inl, dnl, sfdr | model bench | | | | not built |
@@ -134,11 +134,11 @@ of each run).
 |---|---|---|---|
 | cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| cal | 24 | 1.4 to 1.6 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 6.5 to 6.8 | rinsetrim_core, logic in Icarus |
-| pd | 1 | 1.1 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
-| dac | 6 | 31 to 35 | rinsetrim_core, logic in Icarus |
+| cal | 24 | 1.2 to 1.7 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 6.5 to 7.7 | rinsetrim_core, logic in Icarus |
+| pd | 1 | 1.4 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
+| dac | 6 | 32 to 35 | rinsetrim_core, logic in Icarus |
 
-The whole of `.ci/run` took 226 CPU-minutes and 35 minutes on 8 cores. One dac run is about four times its
+The whole of `.ci/run` took 250 CPU-minutes and 40 minutes on 8 cores. One dac run is about four times its
 budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes. The 20 drivers and 16 cells make
 about 1000 transistors, and the 4.8 us transient needs about 80 time steps in every clock period.
