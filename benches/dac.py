@@ -1,6 +1,7 @@
 """Whole-converter bench: wake-up, MSB-transition INL and power of one mismatch sample."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ FINAL_CLOCKS = 25
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
-RANDOM_CODES = 64
+RANDOM_CODES = 32
 SEED = 11
 
 SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd"]
@@ -47,6 +48,11 @@ def schedule():
     return codes, hold_clocks, steps, random_start
 
 
+def picoseconds(time):
+    """A time on the whole-picosecond grid, so that sources changing together share one breakpoint."""
+    return f"{round(time * 1e12)}p"
+
+
 def digital_pwl(bits, change_offset, vdd):
     """PWL of a bit sequence, one value a clock, changing change_offset after each rising edge."""
     points = [(0.0, bits[0])]
@@ -54,7 +60,7 @@ def digital_pwl(bits, change_offset, vdd):
         if bits[index] != bits[index - 1]:
             when = FIRST_EDGE + index * PERIOD + change_offset
             points += [(when - 50e-12, bits[index - 1]), (when + 50e-12, bits[index])]
-    return " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points)
+    return " ".join(f"{picoseconds(time)} {level * vdd:g}" for time, level in points)
 
 
 def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
@@ -71,9 +77,9 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         "iiref refsup iref 20u",
         "",
         "* pins through real source impedances with 100 ps edges",
-        f"vclk clkpin 0 pulse(0 {dvdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+        f"vclk clkpin 0 pulse(0 {dvdd} {picoseconds(FIRST_EDGE - 50e-12)} 100p 100p {picoseconds(PERIOD / 2 - 100e-12)} {picoseconds(PERIOD)})",
         "rclk clkpin clk 100",
-        f"ven enpin 0 pwl(0 0 {EN_RISE - 50e-12:.4e} 0 {EN_RISE + 50e-12:.4e} {dvdd})",
+        f"ven enpin 0 pwl(0 0 {picoseconds(EN_RISE - 50e-12)} 0 {picoseconds(EN_RISE + 50e-12)} {dvdd})",
         "ren enpin en 1k",
         f"vrange rangepin 0 {dvdd}",
         "rrange0 rangepin range0 1k",
@@ -109,9 +115,11 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         f"ctilen ioutn 0 {LOAD_PF}p",
         "",
         ".options klu",
+        "* the XSPICE devices would otherwise cut trtol to 1",
+        ".options xtrtol=7",
         ".control",
         "save v(ioutp) v(ioutn) v(ready) i(vavdd) i(vdvdd)",
-        f"tran 0.1n {stop:.4e} 0 0.5n",
+        f"tran 0.1n {stop:.4e} 0 1n",
         "let outn_minus_outp = v(ioutn) - v(ioutp)",
         "let iavdd = -i(vavdd)",
         "let idvdd = -i(vdvdd)",
@@ -221,6 +229,7 @@ def main():
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     run = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "Error" in run.stdout:
         raise SystemExit(f"dac: ngspice failed (exit {run.returncode}); see {folder}/ngspice.log")
@@ -232,6 +241,7 @@ def main():
     figures["logic_mw"] = logic_power_mw(figures["input_density"], folder,
                                          f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{lib}.lib")
     figures["power_mw"] = figures["analog_avdd_mw"] + figures["analog_dvdd_mw"] + figures["logic_mw"]
+    figures["ngspice_cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

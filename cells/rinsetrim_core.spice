@@ -37,11 +37,11 @@ xdrv13 DAT13 CAL13 CLKB PD PDB VSWH VSWL GP13 GN13 GC13 DVDD VSS unit_driver
 xdrv14 DAT14 CAL14 CLKB PD PDB VSWH VSWL GP14 GN14 GC14 DVDD VSS unit_driver
 xdrv15 DAT15 CAL15 CLKB PD PDB VSWH VSWL GP15 GN15 GC15 DVDD VSS unit_driver
 
-* lsb drivers, never on the CAL bus
-xldrv0 LSB0 VSS CLKB PD PDB VSWH VSWL LGP0 LGN0 LGC0 DVDD VSS unit_driver
-xldrv1 LSB1 VSS CLKB PD PDB VSWH VSWL LGP1 LGN1 LGC1 DVDD VSS unit_driver
-xldrv2 LSB2 VSS CLKB PD PDB VSWH VSWL LGP2 LGN2 LGC2 DVDD VSS unit_driver
-xldrv3 LSB3 VSS CLKB PD PDB VSWH VSWL LGP3 LGN3 LGC3 DVDD VSS unit_driver
+* lsb drivers
+xldrv0 LSB0 CLKB VSWH VSWL LGP0 LGN0 DVDD VSS lsb_driver
+xldrv1 LSB1 CLKB VSWH VSWL LGP1 LGN1 DVDD VSS lsb_driver
+xldrv2 LSB2 CLKB VSWH VSWL LGP2 LGN2 DVDD VSS lsb_driver
+xldrv3 LSB3 CLKB VSWH VSWL LGP3 LGN3 DVDD VSS lsb_driver
 
 * output loads
 xload IOUTP IOUTN AVDD VSS load

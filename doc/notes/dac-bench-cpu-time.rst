@@ -1,0 +1,67 @@
+Whole-converter bench run time
+==============================
+
+The dac testbench simulates the whole core (about 1050 transistors, with the logic in Icarus through d_cosim)
+for 5 us of wake-up, MSB steps and random codes. Its budget is 8 CPU-minutes a run, and it took about 28 on
+this machine (an 8-core 2.0 GHz Xeon under KVM). A 600 ns part of the deck run under ngspice's rusage spent
+84 s of its 110 s analysis time loading the devices and 11 s factoring the matrix, about 8 ms for every Newton
+iteration. The time points cluster at the clock edges: 14 of the roughly 60 points of each clock fall within
+0.5 ns after the rising edge and 14 within 0.5 ns after the falling edge, and the rest are held to the maximum
+step. The cost of a run is therefore the number of iterations, and the circuit sets the cost of each.
+
+Trials
+------
+
+Every full-length run below is the dac deck at tt_27C_1v80 with the mismatch of sample 1, run by hand with
+signoff's start-up file (SPICE_USERINIT_DIR), one ngspice thread, and up to seven runs sharing the machine.
+CPU is ngspice's user and system time. MSB INL, wake-up and the analog power (AVDD plus DVDD over the random
+codes) are the bench's own figures from the schematic.
+
+=====================================================  ========  ===========  ========  ========  ========
+Deck                                                   CPU       time points  MSB INL   wake-up   power
+=====================================================  ========  ===========  ========  ========  ========
+A: as landed (ngspice cuts trtol to 1)                 1660 s    not logged   0.0674    1.642 us  1.494 mW
+B: A with xtrtol = 7                                   1042 s    31653        0.0632    1.642 us  1.495 mW
+C: B with source times on a whole-picosecond grid      1029 s    31686        0.0632    1.642 us  1.495 mW
+C with data changing at the falling edge               1018 s    30824        0.0634    1.642 us  1.495 mW
+C with the maximum step 1 ns                           1000 s    28905        0.0613    1.642 us  1.495 mW
+C with method gear                                     1358 s    38537        0.0590    1.642 us  1.497 mW
+C with a smooth clock without breakpoints, 1 ns        887 s     13956        2.758     1.772 us  1.514 mW
+H: C with lsb_driver                                   1015 s    31367        0.0629    1.642 us  1.487 mW
+H with chgtol = 1e-13, 1 ns                            784 s     22365        0.0785    1.642 us  1.487 mW
+H with chgtol = 1e-13, 1 ns, 32 random codes           734 s     20627        0.0785    1.642 us  1.488 mW
+H with 1 ns and 32 random codes (adopted)              RUN_L
+=====================================================  ========  ===========  ========  ========  ========
+
+The as-landed CPU time is half of the 55.5 CPU-minutes of the two tt samples run by `signoff sim` together.
+The lsb_driver rows draw new mismatch for every device placed after the drivers in rinsetrim_core, the loads
+among them, so their full scale moved by 1 LSB while VBN, VBC, VSWH, VSWL and the switch gate levels matched
+the earlier core to 0.1 mV at 1 us (1 us decks of both cores with the same sample).
+
+Shorter trials on the first 1 us of the deck compared Newton iterations: abstol = 1e-10 and itl4 = 30 changed
+nothing, an extra breakpoint source 0.2 ns ahead of every clock edge added 19 %, and the same deck without the
+logic (its outputs tied low) needed 22 % fewer.
+
+Adopted and rejected
+--------------------
+
+xtrtol = 7 is the largest step. Source times are written in whole picoseconds, so sources that change together
+share one breakpoint (the old four-digit times split 100 ps edges into 0 and 200 ps). The four LSB drivers are
+now lsb_driver, the unit driver without its CAL path, 14 transistors against 28. The maximum step is 1 ns, and
+the random-code part has 32 codes, which moves the analog power by less than 0.1 % against 64 in the same run.
+
+The smooth clock (a tanh of a sine with 100 ps edges) gave the fewest points but let codes through on the
+rising edge: the output moved to the next code, and to wrong codes, half a period early. The master of every
+driver opens on the rising edge while its slave closes, and the bench's logic has no clock-to-output delay,
+so a new code reaches the master about 0.1 ns after CLK. With steps of up to 1 ns across the edge the
+handoff was not resolved. The pulse clock places breakpoints on the edge and the same deck converts
+correctly. chgtol = 1e-13 moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model
+and the transistors, and gear was slower, so neither is used.
+
+Where the budget stands
+-----------------------
+
+The adopted deck costs about RUN_L_PER_CLOCK CPU-seconds a clock here. The wake-up figure alone needs 335
+clocks, since its final slot must start after the 3 us limit, and that is more than 8 CPU-minutes on this
+machine. The budget can be met here only by a circuit with fewer devices or iterations a clock. A machine
+of the faster kind that the project has used runs the same deck in about half the time.
