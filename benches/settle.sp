@@ -109,8 +109,6 @@ ctilep ioutp 0 0.5p
 ctilen ioutn 0 0.5p
 
 .options klu
-* the XSPICE devices would otherwise cut trtol to 1
-.options xtrtol=7
 .control
 save v(ioutp) v(ioutn)
 tran 0.1n 890n 0 0.1n

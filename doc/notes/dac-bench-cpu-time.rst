@@ -9,8 +9,8 @@ iteration. The time points cluster at the clock edges: 14 of the roughly 60 poin
 0.5 ns after the rising edge and 14 within 0.5 ns after the falling edge, and the rest are held to the maximum
 step. The cost of a run is therefore the number of iterations, and the circuit sets the cost of each.
 
-Trials
-------
+Trials at tt
+------------
 
 Every full-length run below is the dac deck at tt_27C_1v80 with the mismatch of sample 1, run by hand with
 signoff's start-up file (SPICE_USERINIT_DIR), one ngspice thread, and up to seven runs sharing the machine.
@@ -30,7 +30,7 @@ C with a smooth clock without breakpoints, 1 ns        887 s     13956        2.
 H: C with lsb_driver                                   1015 s    31367        0.0629    1.642 us  1.487 mW
 H with chgtol = 1e-13, 1 ns                            784 s     22365        0.0785    1.642 us  1.487 mW
 H with chgtol = 1e-13, 1 ns, 32 random codes           734 s     20627        0.0785    1.642 us  1.488 mW
-H with 1 ns and 32 random codes (adopted)              RUN_L
+H with 1 ns and 32 random codes                        902 s     26372        0.0621    1.642 us  1.488 mW
 =====================================================  ========  ===========  ========  ========  ========
 
 The as-landed CPU time is half of the 55.5 CPU-minutes of the two tt samples run by `signoff sim` together.
@@ -42,26 +42,52 @@ Shorter trials on the first 1 us of the deck compared Newton iterations: abstol 
 nothing, an extra breakpoint source 0.2 ns ahead of every clock edge added 19 %, and the same deck without the
 logic (its outputs tied low) needed 22 % fewer.
 
+The slow corner
+---------------
+
+The last row of the tt table went through a clean-clone sign-off run, and at ss_n40C_1v62 both samples failed
+the function row with an MSB INL of 13.4 and 53.5 LSB. The same two samples were then run by hand.
+
+=========================================================  ==================  ==================
+Deck at ss_n40C_1v62                                       MSB INL (1, 2)      CPU a run
+=========================================================  ==================  ==================
+lsb_driver, ps grid, 32 codes, xtrtol = 7, 0.5 ns          13.38, 53.47        16.5 min
+lsb_driver, ps grid, 32 codes, trtol 1, 1 ns               0.0734, 0.0964      24.9, 25.9 min
+lsb_driver, ps grid, 32 codes, trtol 1, 0.5 ns             0.0735, 0.0962      25.8, 26.3 min
+XTRTOL_ROWS
+=========================================================  ==================  ==================
+
+A run of sample 1 with xtrtol = 7 that saved the driver outputs shows what went wrong. On the step from code
+255 to 15, the driver of cell 1 turned its GP pull-up off and its GN pull-up on. GN rose to 1.0 V within
+1 ns, fell back to 0.54 V over the next 13 ns, and took another 30 ns to reach 1.1 V. GP, with no pull-up
+left, floated at 1.46 to 1.53 V until GN pulled it down, so cell 1 stayed on IOUTP for four clocks, and
+cell 5 for one. VSWH was at
+1.34 to 1.37 V before the step and fell to 1.23 V during it, against 1.52 V in the bias testbench at ss, so the
+pull-ups had about 0.3 V less gate drive than designed. VSWH_TRTOL1 The interlock only works while VSWH holds
+its level, which is the regulator's open stability and droop case (the VSWH regulator row and the design note
+on full-scale step settling).
+
 Adopted and rejected
 --------------------
 
-xtrtol = 7 is the largest step. Source times are written in whole picoseconds, so sources that change together
-share one breakpoint (the old four-digit times split 100 ps edges into 0 and 200 ps). The four LSB drivers are
-now lsb_driver, the unit driver without its CAL path, 14 transistors against 28. The maximum step is 1 ns, and
-the random-code part has 32 codes, which moves the analog power by less than 0.1 % against 64 in the same run.
+Source times are written in whole picoseconds, so sources that change together share one breakpoint (the old
+four-digit times split 100 ps edges into 0 and 200 ps). The four LSB drivers are now lsb_driver, the unit
+driver without its CAL path, 14 transistors against 28. The maximum step is 1 ns, which moved the MSB INL by
+at most 0.002 LSB at tt and ss. The random-code part has 32 codes, which moves the analog power by less than
+0.1 % against 64 in the same run.
 
-The smooth clock (a tanh of a sine with 100 ps edges) gave the fewest points but let codes through on the
-rising edge: the output moved to the next code, and to wrong codes, half a period early. The master of every
-driver opens on the rising edge while its slave closes, and the bench's logic has no clock-to-output delay,
-so a new code reaches the master about 0.1 ns after CLK. With steps of up to 1 ns across the edge the
-handoff was not resolved. The pulse clock places breakpoints on the edge and the same deck converts
-correctly. chgtol = 1e-13 moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model
-and the transistors, and gear was slower, so neither is used.
+xtrtol = 7 is not used, because of the slow corner. The smooth clock (a tanh of a sine with 100 ps edges) gave
+the fewest points but let wrong codes through on the rising edge at tt, half a period early. chgtol = 1e-13
+moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the transistors, and gear
+was slower, so neither is used either.
 
 Where the budget stands
 -----------------------
 
-The adopted deck costs about RUN_L_PER_CLOCK CPU-seconds a clock here. The wake-up figure alone needs 335
-clocks, since its final slot must start after the 3 us limit, and that is more than 8 CPU-minutes on this
-machine. The budget can be met here only by a circuit with fewer devices or iterations a clock. A machine
-of the faster kind that the project has used runs the same deck in about half the time.
+With trtol at 1 the adopted deck costs about 3 CPU-seconds a clock here (24.9 CPU-minutes for 492 clocks at
+ss). The wake-up figure alone needs 335 clocks, since its final slot must start after the 3 us limit, which is
+more than 16 CPU-minutes on this machine, so the 8-minute budget is out of reach here with this circuit. With
+xtrtol = 7 the same deck costs about 1.8 CPU-seconds a clock (902 s at tt), which would bring a run to about
+15 minutes here and about 8 on the faster kind of machine that the project has also run on, where the B deck
+took 582 CPU-seconds against 1042 here. That needs a VSWH that holds its level at ss under the switching load,
+so that the drivers resolve whatever the truncation tolerance.
