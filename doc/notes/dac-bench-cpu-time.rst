@@ -54,18 +54,26 @@ Deck at ss_n40C_1v62                                       MSB INL (1, 2)      C
 lsb_driver, ps grid, 32 codes, xtrtol = 7, 0.5 ns          13.38, 53.47        16.5 min
 lsb_driver, ps grid, 32 codes, trtol 1, 1 ns               0.0734, 0.0964      24.9, 25.9 min
 lsb_driver, ps grid, 32 codes, trtol 1, 0.5 ns             0.0735, 0.0962      25.8, 26.3 min
-XTRTOL_ROWS
+lsb_driver, ps grid, 32 codes, xtrtol = 3, 1 ns            0.0699, 0.1072      18.3, 19.0 min
+lsb_driver, ps grid, 32 codes, xtrtol = 2, 1 ns            0.0725, 0.0730      21.4, 21.7 min
 =========================================================  ==================  ==================
 
+With xtrtol at 2 and 3 both samples pass, but sample 2 reads anywhere from 0.073 to 0.107 LSB as the tolerance
+changes, against 0.004 LSB between trtol 1 and xtrtol 7 at tt, so the slow corner stays close to the failure.
+
 A run of sample 1 with xtrtol = 7 that saved the driver outputs shows what went wrong. On the step from code
-255 to 15, the driver of cell 1 turned its GP pull-up off and its GN pull-up on. GN rose to 1.0 V within
-1 ns, fell back to 0.54 V over the next 13 ns, and took another 30 ns to reach 1.1 V. GP, with no pull-up
-left, floated at 1.46 to 1.53 V until GN pulled it down, so cell 1 stayed on IOUTP for four clocks, and
-cell 5 for one. VSWH was at
-1.34 to 1.37 V before the step and fell to 1.23 V during it, against 1.52 V in the bias testbench at ss, so the
-pull-ups had about 0.3 V less gate drive than designed. VSWH_TRTOL1 The interlock only works while VSWH holds
-its level, which is the regulator's open stability and droop case (the VSWH regulator row and the design note
-on full-scale step settling).
+255 to 15, the driver of cell 1 turned its GP pull-up off and its GN pull-up on. GN rose to 1.0 V within 1 ns,
+fell back to 0.54 V over the next 13 ns, and took another 30 ns to reach 1.1 V. GP, with no pull-up left,
+floated at 1.46 to 1.53 V until GN pulled it down, so cell 1 stayed on IOUTP for four clocks, and cell 5 for
+one. VSWH was at 1.525 V during the hold, as in the bias testbench, and fell to 1.23 V during the steps, so
+the pull-ups had about 0.3 V less gate drive than designed.
+
+The same run with trtol 1 keeps VSWH above 1.489 V through the steps, and GN of cell 1 reaches 1.50 V within 4
+ns while GP falls. A driver caught between its outputs draws a contention current from VSWH, and a lower VSWH
+holds it there, so the loose truncation error started a collapse that the accurate run does not show. The
+accurate run does not rule that state out, because the interlock depends on VSWH holding its level under the
+switching load, which is the regulator's open stability and droop case (the VSWH regulator row and the design
+note on full-scale step settling).
 
 Adopted and rejected
 --------------------
@@ -76,7 +84,7 @@ driver without its CAL path, 14 transistors against 28. The maximum step is 1 ns
 at most 0.002 LSB at tt and ss. The random-code part has 32 codes, which moves the analog power by less than
 0.1 % against 64 in the same run.
 
-xtrtol = 7 is not used, because of the slow corner. The smooth clock (a tanh of a sine with 100 ps edges) gave
+xtrtol is not used, at 7 or at the smaller values that passed, because of the slow corner. The smooth clock (a tanh of a sine with 100 ps edges) gave
 the fewest points but let wrong codes through on the rising edge at tt, half a period early. chgtol = 1e-13
 moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the transistors, and gear
 was slower, so neither is used either.
@@ -85,9 +93,11 @@ Where the budget stands
 -----------------------
 
 With trtol at 1 the adopted deck costs about 3 CPU-seconds a clock here (24.9 CPU-minutes for 492 clocks at
-ss). The wake-up figure alone needs 335 clocks, since its final slot must start after the 3 us limit, which is
-more than 16 CPU-minutes on this machine, so the 8-minute budget is out of reach here with this circuit. With
-xtrtol = 7 the same deck costs about 1.8 CPU-seconds a clock (902 s at tt), which would bring a run to about
-15 minutes here and about 8 on the faster kind of machine that the project has also run on, where the B deck
-took 582 CPU-seconds against 1042 here. That needs a VSWH that holds its level at ss under the switching load,
-so that the drivers resolve whatever the truncation tolerance.
+ss, with seven runs sharing the machine). In the clean-clone sign-off run, with every bench sharing the
+machine, the six dac runs took 28.0 to 31.0 CPU-minutes each and the whole of .ci/run 238 CPU-minutes. The
+wake-up figure alone needs 335 clocks, since its final slot must start after the 3 us limit, which is more
+than 16 CPU-minutes on this machine, so the 8-minute budget is out of reach here with this circuit and trtol
+at 1. With xtrtol = 7 the same deck costs about 1.8 CPU-seconds a clock (902 s at tt), which would bring a run
+to about 15 minutes here and about 8 on the faster kind of machine that the project has also run on, where the
+B deck took 582 CPU-seconds against 1042 here. That needs a VSWH that holds its level at ss under the
+switching load, so that the drivers resolve whatever the truncation tolerance.

@@ -19,9 +19,9 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
         +----+-----------+--------+            |
    DAT,CAL x16|    SMP x16|  LSB x4            |
         +----v-----------|--------+   +--------v-----------------+
-        | unit_driver x20         |   | msb_array: 16 x msb_cell  |
-        | retiming on CLK falling |-->| coarse source + memory    |
-        | low-swing outputs       |   | path + switches P/N/CAL   |
+        | unit_driver x16         |   | msb_array: 16 x msb_cell  |
+        | lsb_driver x4           |-->| coarse source + memory    |
+        | retiming on CLK falling |   | path + switches P/N/CAL   |
         | power_ctl: clock, PD,   |-->| lsb_segment: 1,2,4,8 units|
         | logic header, reset     |   +------+-------------+-----+
         +-------------------------+          | IOUTP       | IOUTN
@@ -35,26 +35,29 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 | cal_error | cal.error_lsb | at most 0.25 LSB | 0.047 LSB (8 samples) | 0.073 LSB at ff_85C_1v98 | met |
 | droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | 0.0004 LSB (not a row corner) | 0.0074 LSB at ff_85C_1v98 | met |
 | cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.7 deg | 81.3 deg at ss_n40C_1v62 | met |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.085 LSB (2 samples) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.085 LSB | 0.120 LSB at ff_85C_1v98 | met |
+| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 69.3 deg | 64.6 deg at ss_n40C_1v62 | met |
+| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 71.7 deg | 70.6 deg at ss_n40C_1v62 | met |
+| vswh_regulator_stability, vswl_regulator_stability | bias.vswh_loop_pm_deg, bias.vswl_loop_pm_deg | at least 60 deg | | | not built |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.076 LSB (2 samples) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.076 LSB | 0.111 LSB at ff_85C_1v98 | met |
 | wakeup | dac.wakeup_us | at most 3 us | 2.00 us | 2.00 us at tt and ff | met |
-| settle | settle.time_ns | at most 8 ns | 8.93 ns | 9.5 ns at ss_n40C_1v62 (not settled within the period) | open |
-| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | 0.045 uA (not a row corner) | 0.197 uA at ff_85C_1v98 | met |
-| power | dac.power_mw | at most 3.6 mW at tt | 1.70 mW (2 samples) | | met |
+| settle | settle.time_ns | at most 8 ns | 8.89 ns | 9.5 ns at ss_n40C_1v62 (not settled within the period) | open |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | 0.048 uA (not a row corner) | 0.195 uA at ff_85C_1v98 | met |
+| power | dac.power_mw | at most 3.6 mW at tt | 1.69 mW (2 samples) | | met |
 | model_agreement, inl, dnl, sfdr | model bench | | | | not built |
 | sequencer rows | seq benches and flow | | | | not built |
 
 The figures come from `signoff run signoff/rinsetrim.toml` in `.ci/run` on a clean clone, which ended SIGNOFF
-OPEN (the schematic, with the locked limits and fixed seeds); the two tt figures marked as not a row corner come from `signoff sim` of the cell and pd benches at
-tt_27C_1v80 on the same cells. The whole-converter figures (function, wakeup, power) each come from one mismatch
-sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to the first
-clock after which every end-of-period sample at code 255 stays within 0.5 LSB of the level averaged over the
-last RUN slot of the hold, which runs from 3.27 us to 3.51 us after EN, past the 3 us limit; the bench fails
-if the output still moves in that slot. READY itself rises 2.35 us after EN. The step settling is taken within the period of
-the step, from the falling clock edge, with the cells at their preset currents; a side still outside the band
-at the end of the period counts the whole period. power_mw is the AVDD and DVDD
-power of the transistors over 64 pseudo-random codes, plus the logic's power from OpenSTA on the synthesised
-netlist (0.20 mW of the 1.70 mW).
+OPEN (the schematic, with the locked limits and fixed seeds). The two tt figures marked as not a row corner
+come from `signoff sim` of the cell and pd benches at tt_27C_1v80 on the same cells. The whole-converter
+figures (function, wakeup, power) each come from one mismatch sample per run of the dac bench, with the logic
+running in Icarus. wakeup_us is the time from EN to the first clock after which every end-of-period sample at
+code 255 stays within 0.5 LSB of the level averaged over the last RUN slot of the hold, which runs from 3.27 us
+to 3.51 us after EN, past the 3 us limit. The bench fails if the output still moves in that slot. READY itself
+rises 2.35 us after EN. The step settling is taken within the period of the step, from the falling clock edge,
+with the cells at their preset currents, and a side still outside the band at the end of the period counts the
+whole period. power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the
+logic's power from OpenSTA on the synthesised netlist (0.20 mW of the 1.69 mW).
 
 Every figure above is from a schematic simulation; no layout is drawn yet.
 
@@ -62,7 +65,7 @@ Every figure above is from a schematic simulation; no layout is drawn yet.
 
 The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic): the output at code 255
 from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.45 us, then the
-MSB-transition steps and the pseudo-random codes.
+MSB-transition steps and the 32 pseudo-random codes.
 
 The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
 not met, and every part not built yet, is listed with its reason in signoff/pending.
@@ -127,18 +130,24 @@ output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in
 
 ## Bench CPU time
 
-Measured in the sign-off run above, one ngspice thread for each run, on 8 cores shared by all runs (wall time
-of each run).
+Measured in the clean-clone run above on this machine (8 cores of a 2.0 GHz Xeon under KVM), one ngspice
+thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time, printed by the
+bench as ngspice_cpu_min. The others are the wall time of each run, which overstates CPU time while more runs
+than cores are waiting.
 
 | Bench | Runs in CI | Minutes each | Holds |
 |---|---|---|---|
-| cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
+| cell | 1 | 0.3 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| cal | 24 | 1.2 to 1.7 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 6.5 to 7.7 | rinsetrim_core, logic in Icarus |
-| pd | 1 | 1.4 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
-| dac | 6 | 32 to 35 | rinsetrim_core, logic in Icarus |
+| bias | 3 | 0.4 to 0.6 | bias_gen, cal_ref |
+| cal | 24 | 1.8 to 2.2 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 8.3 to 10.2 | rinsetrim_core, logic in Icarus |
+| pd | 1 | 1.6 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
+| dac | 6 | 28.0 to 31.0 (CPU) | rinsetrim_core, logic in Icarus |
 
-The whole of `.ci/run` took 250 CPU-minutes and 40 minutes on 8 cores. One dac run is about four times its
-budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes. The 20 drivers and 16 cells make
-about 1000 transistors, and the 4.8 us transient needs about 80 time steps in every clock period.
+The whole of `.ci/run` took 238 CPU-minutes and 43 minutes on 8 cores. One dac run is more than three times its
+budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes and the 120 that a machine of 2
+cores allows. The core has about 1050 transistors, half of them in the 20 drivers, and with ngspice's trtol at
+1 every clock costs about 3 CPU-seconds here. The design note on the whole-converter bench run time gives the
+trials, including `.options xtrtol=7`, which takes a third off a run but is not used because it left unit
+drivers stuck after code changes at ss_n40C_1v62.
