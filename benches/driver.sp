@@ -1,4 +1,4 @@
-Driver bench: power_ctl, two unit_drivers, an msb cell and the lsb segment
+Driver bench: power_ctl, a unit_driver and an lsb_driver, an msb cell and the lsb segment
 
 * supplies, the drivers and power_ctl behind their own current probes
 vavdd avdd 0 {vdd}
@@ -43,18 +43,18 @@ xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvddx 0 bias_gen
 vmha vswh vswha 0
 vmhb vswh vswhb 0
 
-* driver a on an msb cell held at its preset trim, driver b on bit 3 of the lsb segment
+* unit driver a on an msb cell held at its preset trim, lsb driver b on bit 3 of the lsb segment
 xa da ca clkb pd pdb vswha vswl gp gn gc dvdda 0 unit_driver
-xb db 0 clkb pd pdb vswhb vswl gpl gnl gcl dvddb 0 unit_driver
+xb db clkb vswhb vswl gpl gnl dvddb 0 lsb_driver
 xcell gp gn gc 0 dvddx pd vbn vbc vpre outp outn cal dvddx 0 msb_cell
 * calibration bus held near the memory gate level
 vcal cal 0 0.55
 xlsb vswl vswl vswl gpl vswh vswh vswh gnl vbn vbc outp outn 0 lsb_segment
 xload outp outn avdd 0 load
 
-* clock inputs of the other 18 drivers, each 2.94 um of nfet and 2.52 um of hvt pfet gate
-xeqn 0 clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=63
-xeqp dvdd clkb dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=54
+* clock inputs of the other 15 unit drivers (2.94 um of nfet and 2.52 um of hvt pfet gate each) and 3 lsb drivers (2.1 um of each)
+xeqn 0 clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=60
+xeqp dvdd clkb dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=52
 * about 40 analog clamp gates on PD and PDB
 xclpd 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
 xclpdb 0 pdb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
