@@ -59,7 +59,7 @@ Findings of the plan review
      - medium
      - Budget every run within 170 CPU-minutes.
      - CPU time of each bench, recorded in the README.
-     - open: one whole-converter run takes 28 to 31 CPU-minutes here against 8, and the whole of CI 238
+     - open: one whole-converter run takes 28 to 32 CPU-minutes here against 8, and the whole of CI 247
        against 170 (design note on the whole-converter bench run time)
    * - R7
      - A combinational SMP decode could glitch at a slot boundary and move a held gate.

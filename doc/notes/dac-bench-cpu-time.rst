@@ -94,7 +94,7 @@ Where the budget stands
 
 With trtol at 1 the adopted deck costs about 3 CPU-seconds a clock here (24.9 CPU-minutes for 492 clocks at
 ss, with seven runs sharing the machine). In the clean-clone sign-off run, with every bench sharing the
-machine, the six dac runs took 28.0 to 31.0 CPU-minutes each and the whole of .ci/run 238 CPU-minutes. The
+machine, the six dac runs took 28.3 to 31.6 CPU-minutes each and the whole of .ci/run 247 CPU-minutes. The
 wake-up figure alone needs 335 clocks, since its final slot must start after the 3 us limit, which is more
 than 16 CPU-minutes on this machine, so the 8-minute budget is out of reach here with this circuit and trtol
 at 1. With xtrtol = 7 the same deck costs about 1.8 CPU-seconds a clock (902 s at tt), which would bring a run

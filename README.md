@@ -139,13 +139,13 @@ than cores are waiting.
 |---|---|---|---|
 | cell | 1 | 0.3 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| bias | 3 | 0.4 to 0.6 | bias_gen, cal_ref |
-| cal | 24 | 1.8 to 2.2 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 8.3 to 10.2 | rinsetrim_core, logic in Icarus |
-| pd | 1 | 1.6 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
-| dac | 6 | 28.0 to 31.0 (CPU) | rinsetrim_core, logic in Icarus |
+| bias | 3 | 0.4 | bias_gen, cal_ref |
+| cal | 24 | 1.6 to 1.8 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 7.4 to 9.1 | rinsetrim_core, logic in Icarus |
+| pd | 1 | 1.3 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
+| dac | 6 | 28.3 to 31.6 (CPU) | rinsetrim_core, logic in Icarus |
 
-The whole of `.ci/run` took 238 CPU-minutes and 43 minutes on 8 cores. One dac run is more than three times its
+The whole of `.ci/run` took 247 CPU-minutes and 38 minutes on 8 cores. One dac run is more than three times its
 budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes and the 120 that a machine of 2
 cores allows. The core has about 1050 transistors, half of them in the 20 drivers, and with ngspice's trtol at
 1 every clock costs about 3 CPU-seconds here. The design note on the whole-converter bench run time gives the
