@@ -28,23 +28,26 @@ SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd"]
 
 
 def msb_codes():
-    codes = [0, 255]
+    codes = [0]
     for k in range(1, 16):
         codes += [16 * k - 1, 16 * k]
-    return codes
+    return codes + [255]
 
 
 def schedule():
     """Code of every clock, from the first edge on."""
-    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + 2 * FINAL_CLOCKS
+    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + FINAL_CLOCKS
     codes = [255] * hold_clocks
     steps = []
+    # ascending, so every step but the first is 15 LSB or less; code 0 follows the full-scale
+    # hold and gets a third clock
     for code in msb_codes():
-        steps.append((len(codes), code))
-        codes += [code] * 3
+        clocks = 3 if code == 0 else 2
+        steps.append((len(codes), code, clocks))
+        codes += [code] * clocks
     random_start = len(codes)
     codes += list(np.random.default_rng(SEED).integers(0, 256, RANDOM_CODES))
-    codes += [255] * 4
+    codes += [255] * 2
     return codes, hold_clocks, steps, random_start
 
 
@@ -114,12 +117,12 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         f"ctilep ioutp 0 {LOAD_PF}p",
         f"ctilen ioutn 0 {LOAD_PF}p",
         "",
-        "* ngspice cuts trtol to 1 for the XSPICE devices. xtrtol=7 takes a third off the run, but at ss_n40C_1v62",
-        "* it left unit drivers stuck with GP high and GN half-way after a code change, so it is not used.",
-        ".options klu",
+        "* ngspice cuts trtol to 1 for the XSPICE devices, and xtrtol keeps the default of 7, which takes",
+        "* a third off the run and was checked against trtol 1 on the same mismatch samples",
+        ".options klu xtrtol=7",
         ".control",
         "save v(ioutp) v(ioutn) v(ready) i(vavdd) i(vdvdd)",
-        f"tran 0.1n {stop:.4e} 0 1n",
+        f"tran 0.1n {stop:.4e} 0 2.5n",
         "let outn_minus_outp = v(ioutn) - v(ioutp)",
         "let iavdd = -i(vavdd)",
         "let idvdd = -i(vdvdd)",
@@ -139,15 +142,15 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
     output = vectors["outn_minus_outp"]
 
     # a code applied in clock n reaches the output at the falling edge of clock n + 1,
-    # so the last of its three output periods ends at the falling edge of clock n + 4
+    # so the last of its output periods ends at the falling edge of clock n + clocks + 1
     levels = {}
-    for start, code in steps:
-        at = falling_edge(start + 4) - 0.2e-9
+    for start, code, clocks in steps:
+        at = falling_edge(start + clocks + 1) - 0.2e-9
         levels[code] = float(waveform.sample(time, output, at)[0])
     msb_inl, _ = linearity.msb_transition_inl(levels)
     lsb_volts = (levels[255] - levels[0]) / 255
 
-    # final full scale: the last RUN slot of the hold, averaged
+    # final full scale: the last 25 clocks of the hold, averaged
     ready_index = np.flatnonzero(vectors["ready"] > dvdd / 2)
     if ready_index.size == 0:
         raise SystemExit("dac: READY never rose")

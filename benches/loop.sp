@@ -57,8 +57,23 @@ let tph = 180/pi*cph(t)
 meas ac ugf when tmag=1 fall=1
 meas ac phase_ugf find tph when tmag=1 fall=1
 let dc_gain_db = 20*log10(tmag[0])
+let phase_low_deg = tph[0]
 
+* gain margin at the first point where the phase reaches -180 degrees, or at the last point if none does
+let gain_margin_db = -20*log10(tmag[length(tmag) - 1])
+let index = length(tph) - 1
+while index > 0
+  if tph[index] le -180
+    let gain_margin_db = -20*log10(tmag[index])
+  end
+  let index = index - 1
+end
+
+* a reversed loop reads about 270 degrees of margin, so the sign and gain at low frequency decide first
 let phase_margin_deg = 180 + phase_ugf
+if abs(phase_low_deg) ge 20 or dc_gain_db le 20
+  let phase_margin_deg = -1
+end
 let ugf_hz = ugf
 let ron_ohm = op1.ron
 let ron_c_ns = 1e9*op1.ron*op1.chold
@@ -67,6 +82,6 @@ let hold_pole_ns = 1e9/(2*pi*ac1.fhold)
 let tau_ns = 1e9/(2*pi*ugf)
 let vhold_v = op1.vhold
 let imem_ua = 1e6*op1.imem
-print phase_margin_deg ugf_hz ron_ohm ron_c_ns chold_ff hold_pole_ns tau_ns dc_gain_db vhold_v imem_ua
+print phase_margin_deg phase_low_deg gain_margin_db ugf_hz ron_ohm ron_c_ns chold_ff hold_pole_ns tau_ns dc_gain_db vhold_v imem_ua
 .endc
 .end

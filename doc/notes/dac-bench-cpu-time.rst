@@ -75,29 +75,71 @@ accurate run does not rule that state out, because the interlock depends on VSWH
 switching load, which is the regulator's open stability and droop case (the VSWH regulator row and the design
 note on full-scale step settling).
 
+The pull-downs of both driver cells have since been narrowed, so that a rising output wins its contest with
+VSWH 0.3 V low (design note on the driver pull-down ratio), and the trials below were run again.
+
+Shorter schedule and xtrtol
+---------------------------
+
+The deck now holds code 255 for 335 clocks instead of 360, since only the 25 clocks that give the final level
+need to lie past the 3 us limit. The MSB steps run in ascending order (0, 15, 16, 31, ... 240, 255), two clocks
+each and three for code 0, which follows the full-scale hold, so every later step is 15 LSB or less. The
+maximum step is 2.5 ns. The deck has 434 clocks against 492.
+
+Each figure below is from `signoff sim` of the dac bench with two samples, up to nine runs sharing the machine.
+CPU is the bench's ngspice_cpu_min, and "old" is the clean-clone sign-off run before these changes, with the
+0.6 um pull-downs.
+
+==========================================  ======  ==========  ========  ===========  ==========  ==========
+Deck                                        Sample  CPU         MSB INL   wake-up      final FS    power
+==========================================  ======  ==========  ========  ===========  ==========  ==========
+old, tt_27C_1v80                            1       26.5 min    0.0621    1.6418 us    0.505221    1.6867 mW
+old bench, new driver, trtol 1              1       27.1 min    0.0611    1.6418 us    0.505221    1.6764 mW
+new deck, trtol 1, 1 ns                     1       22.2 min    0.0616    1.6418 us    0.505224    1.6767 mW
+new deck, xtrtol = 7, 2.5 ns                1       11.9 min    0.0570    1.6418 us    0.505211    1.6778 mW
+old, tt_27C_1v80                            2       25.6 min    0.0763    2.0018 us    0.513883    1.6932 mW
+old bench, new driver, trtol 1              2       27.2 min    0.0565    2.0018 us    0.513882    1.6832 mW
+new deck, trtol 1, 1 ns                     2       21.7 min    0.0358    2.0018 us    0.513881    1.6835 mW
+new deck, xtrtol = 7, 2.5 ns                2       11.7 min    0.0369    2.0018 us    0.513858    1.6842 mW
+old, ss_n40C_1v62                           1       27.5 min    0.0734    1.6518 us    0.555519    1.4941 mW
+new deck, trtol 1, 1 ns                     1       26.3 min    0.0600    1.6518 us    0.555521    1.4779 mW
+new deck, xtrtol = 7, 2.5 ns                1       12.5 min    0.0629    1.6518 us    0.555501    1.4802 mW
+old, ss_n40C_1v62                           2       28.3 min    0.0964    1.8918 us    0.565333    1.4998 mW
+new deck, trtol 1, 1 ns                     2       26.7 min    0.0561    1.8918 us    0.565331    1.4837 mW
+new deck, xtrtol = 7, 2.5 ns                2       13.0 min    0.0573    1.8918 us    0.565328    1.4894 mW
+old, ff_85C_1v98                            1       26.2 min    0.0883    0.5218 us    0.450414    1.8890 mW
+new deck, xtrtol = 7, 2.5 ns                1       14.2 min    0.0731    0.5318 us    0.450718    1.8831 mW
+old, ff_85C_1v98                            2       26.7 min    0.1110    2.0018 us    0.458086    1.8965 mW
+new deck, xtrtol = 7, 2.5 ns                2       14.4 min    0.1161    2.0018 us    0.458367    1.8908 mW
+==========================================  ======  ==========  ========  ===========  ==========  ==========
+
+On the same deck and driver, xtrtol = 7 with the 2.5 ns step moves the MSB INL by at most 0.005 LSB, the final
+full scale by at most 0.03 mV and the power by at most 0.4 %, and halves the CPU time. With the narrower
+pull-downs no driver stuck at ss_n40C_1v62, where xtrtol = 7 failed before. The new order moves
+sample 2 at tt from 0.0565 to 0.0358 LSB. In the old order the endpoint at code 255 was measured 30 ns after a
+full-scale step and now follows a step of 15 LSB, so a slow tail of about 0.02 LSB after a full-scale step is
+the likely cause. It was not examined further.
+
+Shorter trials on the first 0.6 us of the deck (Newton iterations, xtrtol = 7): the maximum step at 2.5 ns
+needed 4 % fewer than at 1 ns, and the default (0.1 ns) twice as many. Clock edges of 200 ps instead of 100 ps,
+and the logic's inputs from a digital source instead of the analog pins through bridges, changed the count by
+less than 3 %. The logic's outputs change only at slot boundaries during the hold.
+
 Adopted and rejected
 --------------------
 
-Source times are written in whole picoseconds, so sources that change together share one breakpoint (the old
-four-digit times split 100 ps edges into 0 and 200 ps). The four LSB drivers are now lsb_driver, the unit
-driver without its CAL path, 14 transistors against 28. The maximum step is 1 ns, which moved the MSB INL by
-at most 0.002 LSB at tt and ss. The random-code part has 32 codes, which moves the analog power by less than
-0.1 % against 64 in the same run.
-
-xtrtol is not used, at 7 or at the smaller values that passed, because of the slow corner. The smooth clock (a tanh of a sine with 100 ps edges) gave
-the fewest points but let wrong codes through on the rising edge at tt, half a period early. chgtol = 1e-13
-moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the transistors, and gear
-was slower, so neither is used either.
+Adopted: source times on a whole-picosecond grid, lsb_driver for the four LSB bits, 32 random codes, the
+shorter schedule, a maximum step of 2.5 ns, and xtrtol = 7 together with the narrower pull-downs. Rejected:
+the smooth clock, which let wrong codes through on the rising edge at tt, half a period early; chgtol =
+1e-13, which moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the
+transistors; and gear, which was slower.
 
 Where the budget stands
 -----------------------
 
-With trtol at 1 the adopted deck costs about 3 CPU-seconds a clock here (24.9 CPU-minutes for 492 clocks at
-ss, with seven runs sharing the machine). In the clean-clone sign-off run, with every bench sharing the
-machine, the six dac runs took 28.3 to 31.6 CPU-minutes each and the whole of .ci/run 247 CPU-minutes. The
-wake-up figure alone needs 335 clocks, since its final slot must start after the 3 us limit, which is more
-than 16 CPU-minutes on this machine, so the 8-minute budget is out of reach here with this circuit and trtol
-at 1. With xtrtol = 7 the same deck costs about 1.8 CPU-seconds a clock (902 s at tt), which would bring a run
-to about 15 minutes here and about 8 on the faster kind of machine that the project has also run on, where the
-B deck took 582 CPU-seconds against 1042 here. That needs a VSWH that holds its level at ss under the
-switching load, so that the drivers resolve whatever the truncation tolerance.
+A run of the adopted deck costs about 12 CPU-minutes here at tt and ss and 14 at ff, with other runs sharing
+the machine, against the budget of 8. Each clock costs about 1.6 CPU-seconds, nearly all of it in the time
+points that follow the two clock edges, where the 20 drivers, the clock buffer and the bridges switch, and the
+335 clocks that the wake-up figure needs cost about 9 minutes alone. On the faster kind of machine that the
+project has also run on, where the B deck above took 582 CPU-seconds against 1042 here, a run would take about
+7 minutes. A further cut would need fewer transistors switching at each clock edge.

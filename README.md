@@ -52,8 +52,8 @@ OPEN (the schematic, with the locked limits and fixed seeds). The two tt figures
 come from `signoff sim` of the cell and pd benches at tt_27C_1v80 on the same cells. The whole-converter
 figures (function, wakeup, power) each come from one mismatch sample per run of the dac bench, with the logic
 running in Icarus. wakeup_us is the time from EN to the first clock after which every end-of-period sample at
-code 255 stays within 0.5 LSB of the level averaged over the last RUN slot of the hold, which runs from 3.27 us
-to 3.51 us after EN, past the 3 us limit. The bench fails if the output still moves in that slot. READY itself
+code 255 stays within 0.5 LSB of the level averaged over the last 25 clocks of the hold, which run from 3.02 us
+to 3.26 us after EN, past the 3 us limit. The bench fails if the output still moves in that slot. READY itself
 rises 2.35 us after EN. The step settling is taken within the period of the step, from the falling clock edge,
 with the cells at their preset currents, and a side still outside the band at the end of the period counts the
 whole period. power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the
