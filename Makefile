@@ -5,9 +5,9 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim sim test pytest signoff clean
+.PHONY: all logic cosim layout setup sim test pytest signoff clean
 
-all: cosim logic
+all: cosim logic layout
 
 cosim: build/cosim/rinsetrim_cosim.vvp
 
@@ -21,6 +21,23 @@ build/logic/rinsetrim_logic.v: $(LOGIC_SOURCES) flow/synth.tcl
 	mkdir -p $(@D)
 	SYNTH_OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
 	@$(PYTHON) flow/cell_count.py build/logic/rinsetrim_logic.stat
+
+layout: build/layout/msb_array.gds build/extracted/msb_array_merged.spice
+
+build/layout/msb_array.gds: layout/msb_array.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/msb_array.py $@
+
+# magic's extraction through signoff, then the parallel fingers merged for the whole-converter benches
+build/extracted/msb_array_merged.spice: build/layout/msb_array.gds cells/msb_array.spice cells/msb_cell.spice layout/merge_fingers.py
+	signoff extract signoff/msb_array.toml msb_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/msb_array.spice $@
+
+doc/msb_array_layout.png: build/layout/msb_array.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@ 1400
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 sim: all
 	signoff sim signoff/rinsetrim.toml dac --corner tt_27C_1v80 --samples 0 --out build/sim

@@ -42,19 +42,38 @@ cwpre vpre 0 0.5p
 cwh vswh 0 1p
 cwl vswl 0 1p
 
-* loop-gain probes at the two buffer inputs, open until the loop-gain runs
-rprn iref nprn 1e15
-vbrkn nprn xbias.nin dc 0 ac 0
+* loop-gain probes, open until the loop-gain runs
+* the buffers break at their input resistors, the rails at the gate of the device that senses them
+rprn iref un 1e15
+vbrkn un xbias.nin dc 0 ac 0
 ibrkn 0 xbias.nin dc 0 ac 0
-rprc xbias.nbt nprc 1e15
-vbrkc nprc xbias.ninc dc 0 ac 0
+rprc xbias.nbt uc 1e15
+vbrkc uc xbias.ninc dc 0 ac 0
 ibrkc 0 xbias.ninc dc 0 ac 0
+* copies of the replica switch and of the VSWL input device, switched off until the loop-gain runs
+xsenseh avdd dh xbias.nxr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vuh vswh uh 0
+vbrkh uh dh dc 0 ac 0
+ibrkh 0 dh dc 0 ac 0
+xsensel xbias.nlb dl xbias.nlt avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+vul vswl ul 0
+vbrkl ul dl dc 0 ac 0
+ibrkl 0 dl dc 0 ac 0
+
+* switching load of 20 drivers toggling at every clock, off until the load cases
+* On the driver testbench with its data toggling at 100 MHz a unit driver draws 5.5 to 5.9 uA
+* from VSWH and returns 3.8 to 4.2 uA into VSWL at the three corners. The 11 fC of switch-gate
+* charge is 1.1 uA of that and the rest is contention, so 20 drivers take up to 113 uA and 80 uA.
+ilh vswh 0 dc 0
+ill 0 vswl dc 0
 
 * wake-up errors of 0.1 % need tighter tolerances than the defaults
 .options reltol=1e-5 vntol=1e-8
 
 .control
-save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) v(nprn) v(nprc) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc)
+save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) v(un) v(uc) v(uh) v(ul) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc) i(vbrkh) i(vbrkl)
+alter @m.xsenseh.msky130_fd_pr__nfet_01v8[m] = 1e-9
+alter @m.xsensel.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
 
 * operating point at range 3
 op
@@ -76,6 +95,8 @@ let iavdd_ua = -i(vdd)*1e6
 let idvdd_ua = -i(vdvdd)*1e6
 set vbns = "$&vbn"
 set vbcs = "$&vbc"
+set vswhs = "$&vswh"
+set vswls = "$&vswl"
 print iref_pin_v vbn vbc vpre vswh vswl vmirror_in ical_ua ical_r3 ilsb_ua ref_gain_err_pct iavdd_ua idvdd_ua
 
 * headroom of every reference unit, unit cascode, mirror device and mirror cascode
@@ -170,57 +191,160 @@ let vbn_after450_mv = 1000*max(abs(vbnmax - $vbns), abs(vbnmin - $vbns))
 let vbc_after450_mv = 1000*max(abs(vbcmax - $vbcs), abs(vbcmin - $vbcs))
 print wake_after450_pct vbn_after450_mv vbc_after450_mv
 
-* loop gain of the two line buffers, Tian's double injection
-* the probe replaces the resistor at the buffer input, whose body is opened
+* rail start-up, last time each rail lies 10 mV or more from its level after PD falls
+let errh = abs(v(vswh) - $vswhs)
+let errl = abs(v(vswl) - $vswls)
+* last time point 10 mV or more away, so a rail that never arrives reads the whole 2 us
+let twh = vecmax((errh ge 10m) * (time ge 3u) * (time le 5u) * time)
+let twl = vecmax((errl ge 10m) * (time ge 3u) * (time le 5u) * time)
+let vswh_wake_ns = (twh gt 3u) * 1e9*(twh - 3u)
+let vswl_wake_ns = (twl gt 3u) * 1e9*(twl - 3u)
+meas tran vswh_peak max v(vswh) from=3u to=5u
+meas tran vswl_peak max v(vswl) from=3u to=5u
+let vswh_overshoot_mv = 1000*(vswh_peak - $vswhs)
+let vswl_overshoot_mv = 1000*(vswl_peak - $vswls)
+print vswh_wake_ns vswl_wake_ns vswh_overshoot_mv vswl_overshoot_mv
+
+* rail levels under the switching load
+alter @ilh[dc] = 115u
+alter @ill[dc] = 80u
+op
+let vswh_load_shift_mv = 1000*(v(vswh) - $vswhs)
+let vswl_load_shift_mv = 1000*(v(vswl) - $vswls)
+print vswh_load_shift_mv vswl_load_shift_mv
+
+* the same currents reversed, which the bleeds alone cannot take
+alter @ilh[dc] = -115u
+alter @ill[dc] = -80u
+op
+let vswh_reverse_shift_mv = 1000*(v(vswh) - $vswhs)
+let vswl_reverse_shift_mv = 1000*(v(vswl) - $vswls)
+print vswh_reverse_shift_mv vswl_reverse_shift_mv
+alter @ilh[dc] = 0
+alter @ill[dc] = 0
+
+* loop gains by Tian's double injection
+* the probe replaces the resistor at each buffer input, whose body is opened, and the
+* sensing device of each rail, which is switched off for its copy behind the probe
 let rin = @r.xbias.xrin.rbody[resistance] + @r.xbias.xrin.rhead[resistance]
 let rinc = @r.xbias.xrinc.rbody[resistance] + @r.xbias.xrinc.rhead[resistance]
 alter @r.xbias.xrin.rbody[resistance] = 1e15
 alter @r.xbias.xrinc.rbody[resistance] = 1e15
 alter @rprn[resistance] = rin
 alter @rprc[resistance] = rinc
+alter @m.xbias.xshr.msky130_fd_pr__nfet_01v8[m] = 1e-9
+alter @m.xbias.xlb.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
+alter @m.xsenseh.msky130_fd_pr__nfet_01v8[m] = 1
+alter @m.xsensel.msky130_fd_pr__pfet_01v8_lvt[m] = 1
 op
 * dc current that the buffer offset diverts from the diode
 let offset_current_na = 1e9*max(abs(i(vbrkn)), abs(i(vbrkc)))
 print offset_current_na
-alter @vbrkn[acmag] = 1
-ac dec 40 1k 1g
-let tv = -v(nprn)/v(xbias.nin)
-set tvplot = $curplot
-alter @vbrkn[acmag] = 0
-alter @ibrkn[acmag] = 1
-ac dec 40 1k 1g
-let ti = -i(vbrkn)/(1 + i(vbrkn))
-let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_n when tmag=1 fall=1
-meas ac ph_n find tph when tmag=1 fall=1
-let dc_n = 20*log10(tmag[0])
-alter @ibrkn[acmag] = 0
-set nplot = $curplot
 
-alter @vbrkc[acmag] = 1
-ac dec 40 1k 1g
-let tv = -v(nprc)/v(xbias.ninc)
-set tvplot = $curplot
-alter @vbrkc[acmag] = 0
-alter @ibrkc[acmag] = 1
-ac dec 40 1k 1g
-let ti = -i(vbrkc)/(1 + i(vbrkc))
-let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_c when tmag=1 fall=1
-meas ac ph_c find tph when tmag=1 fall=1
-let dc_c = 20*log10(tmag[0])
-alter @ibrkc[acmag] = 0
+* every loop at the bleed currents alone (case 0) and under the switching load (case 1)
+* A margin counts only when T starts within 20 degrees of zero phase with more than 20 dB,
+* because a loop with reversed feedback reads about 270 degrees. The gain margin is taken
+* at the first -180 degree crossing above the unity-gain frequency, or at 1 GHz if none.
+set resplot = $curplot
+foreach case 0 1
+  alter @ilh[dc] = {$case}*115u
+  alter @ill[dc] = {$case}*80u
+  foreach loop n c h l
+    alter @vbrk{$loop}[acmag] = 1
+    ac dec 40 0.1 1g
+    let tv = -v(u{$loop})/(v(u{$loop}) - 1)
+    set tvplot = $curplot
+    alter @vbrk{$loop}[acmag] = 0
+    alter @ibrk{$loop}[acmag] = 1
+    ac dec 40 0.1 1g
+    alter @ibrk{$loop}[acmag] = 0
+    let ti = -i(vbrk{$loop})/(1 + i(vbrk{$loop}))
+    let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+    let tmag = mag(t)
+    let tph = 180/pi*cph(t)
+    let f = real(frequency)
+    let np = length(tmag)
+    let ugf = 0
+    let phu = 0
+    let k = 0
+    while k < np - 1
+      if tmag[k] ge 1
+        if tmag[k+1] lt 1
+          let a = log10(tmag[k])/(log10(tmag[k]) - log10(tmag[k+1]))
+          let ugf = 10^(log10(f[k]) + a*(log10(f[k+1]) - log10(f[k])))
+          let phu = tph[k] + a*(tph[k+1] - tph[k])
+          break
+        end
+      end
+      let k = k + 1
+    end
+    let gm = -20*log10(tmag[np-1])
+    while k < np - 1
+      if tph[k] gt -180
+        if tph[k+1] le -180
+          let a = (tph[k] + 180)/(tph[k] - tph[k+1])
+          let gm = -20*log10(tmag[k]) - a*20*(log10(tmag[k+1]) - log10(tmag[k]))
+          break
+        end
+      end
+      let k = k + 1
+    end
+    let ok = (abs(tph[0]) le 20) * (20*log10(tmag[0]) gt 20) * (ugf gt 0)
+    let lf = tph[0]
+    let dc = 20*log10(tmag[0])
+    set acplot = $curplot
+    setplot $resplot
+    let pm{$loop}{$case} = {$acplot}.ok*(180 + {$acplot}.phu) - (1 - {$acplot}.ok)
+    let ugf{$loop}{$case} = {$acplot}.ugf/1e6
+    let dc{$loop}{$case} = {$acplot}.dc
+    let lf{$loop}{$case} = {$acplot}.lf
+    let gm{$loop}{$case} = {$acplot}.gm
+  end
+end
 
-let vbn_loop_pm_deg = 180 + {$nplot}.ph_n
-let vbn_loop_ugf_mhz = {$nplot}.ugf_n/1e6
-let vbn_loop_dc_db = {$nplot}.dc_n
-let vbc_loop_pm_deg = 180 + ph_c
-let vbc_loop_ugf_mhz = ugf_c/1e6
-let vbc_loop_dc_db = dc_c
-print vbn_loop_pm_deg vbn_loop_ugf_mhz vbn_loop_dc_db vbc_loop_pm_deg vbc_loop_ugf_mhz vbc_loop_dc_db
+* the worse load case of each loop
+foreach loop n c h l
+  let w = pm{$loop}0 le pm{$loop}1
+  let pm{$loop} = w*pm{$loop}0 + (1 - w)*pm{$loop}1
+  let ugf{$loop} = w*ugf{$loop}0 + (1 - w)*ugf{$loop}1
+  let dc{$loop} = w*dc{$loop}0 + (1 - w)*dc{$loop}1
+  let gm{$loop} = w*gm{$loop}0 + (1 - w)*gm{$loop}1
+end
+let vbn_loop_pm_deg = pmn
+let vbn_loop_ugf_mhz = ugfn
+let vbn_loop_dc_db = dcn
+let vbn_loop_gm_db = gmn
+let vbc_loop_pm_deg = pmc
+let vbc_loop_ugf_mhz = ugfc
+let vbc_loop_dc_db = dcc
+let vbc_loop_gm_db = gmc
+let vswh_loop_pm_deg = pmh
+let vswh_loop_ugf_mhz = ugfh
+let vswh_loop_dc_db = dch
+let vswh_loop_gm_db = gmh
+let vswh_bleed_pm_deg = pmh0
+let vswh_bleed_ugf_mhz = ugfh0
+let vswh_bleed_dc_db = dch0
+let vswh_bleed_gm_db = gmh0
+let vswh_load_pm_deg = pmh1
+let vswh_load_ugf_mhz = ugfh1
+let vswh_load_dc_db = dch1
+let vswh_load_gm_db = gmh1
+let vswl_loop_pm_deg = pml
+let vswl_loop_ugf_mhz = ugfl
+let vswl_loop_dc_db = dcl
+let vswl_loop_gm_db = gml
+let vswl_bleed_pm_deg = pml0
+let vswl_bleed_ugf_mhz = ugfl0
+let vswl_bleed_dc_db = dcl0
+let vswl_bleed_gm_db = gml0
+let vswl_load_pm_deg = pml1
+let vswl_load_ugf_mhz = ugfl1
+let vswl_load_dc_db = dcl1
+let vswl_load_gm_db = gml1
+print lfn0 lfc0 lfh0 lfh1 lfl0 lfl1
+print vbn_loop_pm_deg vbn_loop_ugf_mhz vbn_loop_dc_db vbn_loop_gm_db vbc_loop_pm_deg vbc_loop_ugf_mhz vbc_loop_dc_db vbc_loop_gm_db
+print vswh_loop_pm_deg vswh_loop_ugf_mhz vswh_loop_dc_db vswh_loop_gm_db vswh_bleed_pm_deg vswh_bleed_ugf_mhz vswh_bleed_dc_db vswh_bleed_gm_db vswh_load_pm_deg vswh_load_ugf_mhz vswh_load_dc_db vswh_load_gm_db
+print vswl_loop_pm_deg vswl_loop_ugf_mhz vswl_loop_dc_db vswl_loop_gm_db vswl_bleed_pm_deg vswl_bleed_ugf_mhz vswl_bleed_dc_db vswl_bleed_gm_db vswl_load_pm_deg vswl_load_ugf_mhz vswl_load_dc_db vswl_load_gm_db
 .endc
 .end

@@ -18,13 +18,21 @@ FIRST_EDGE = 20e-9
 EN_RISE = 103e-9
 READY_CLOCKS = 235
 FINAL_CLOCKS = 25
+HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
 RANDOM_CODES = 32
 SEED = 11
 
-SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd"]
+ANCHOR_LIMIT_LSB = 1.0
+
+SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd", "iload", "iref_bus", "ilsb"] + [f"smp{j}" for j in range(16)]
+
+# probes in blocks that are never drawn, so their names hold on an extracted msb_array
+LOAD_RESISTORS = {"p": ["xrp1", "xrp2"], "n": ["xrn1", "xrn2"]}
+REFERENCE_OUTPUT = "@m.xcore.xref.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]"
+LSB_SWITCHES = [f"@m.xcore.xlsb.x{side}{bit}.msky130_fd_pr__nfet_01v8[id]" for side in "pn" for bit in range(4)]
 
 
 def msb_codes():
@@ -36,7 +44,7 @@ def msb_codes():
 
 def schedule():
     """Code of every clock, from the first edge on."""
-    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + FINAL_CLOCKS
+    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + HOLD_MARGIN_CLOCKS
     codes = [255] * hold_clocks
     steps = []
     # ascending, so every step but the first is 15 LSB or less; code 0 follows the full-scale
@@ -47,8 +55,10 @@ def schedule():
         codes += [code] * clocks
     random_start = len(codes)
     codes += list(np.random.default_rng(SEED).integers(0, 256, RANDOM_CODES))
-    codes += [255] * 2
-    return codes, hold_clocks, steps, random_start
+    # full scale again for the final level, two clocks to settle and the output's own delay
+    final_start = len(codes) + 2
+    codes += [255] * (FINAL_CLOCKS + 4)
+    return codes, hold_clocks, steps, random_start, final_start
 
 
 def picoseconds(time):
@@ -121,24 +131,35 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         "* a third off the run and was checked against trtol 1 on the same mismatch samples",
         ".options klu xtrtol=7",
         ".control",
-        "save v(ioutp) v(ioutn) v(ready) i(vavdd) i(vdvdd)",
+        "save v(ioutp) v(ioutn) v(ready) i(vavdd) i(vdvdd) " + " ".join(f"v(smp{j})" for j in range(16)),
+        "save " + " ".join(f"@r.xcore.xload.{name}.rbody[i]" for names in LOAD_RESISTORS.values() for name in names),
+        f"save {REFERENCE_OUTPUT} " + " ".join(LSB_SWITCHES),
         f"tran 0.1n {stop:.4e} 0 2.5n",
         "let outn_minus_outp = v(ioutn) - v(ioutp)",
         "let iavdd = -i(vavdd)",
         "let idvdd = -i(vdvdd)",
+        "* the differential load current, which the cells and the lsb segment deliver at code 255",
+        "let iload = " + " + ".join(f"@r.xcore.xload.{name}.rbody[i]" for name in LOAD_RESISTORS["p"])
+        + " - " + " - ".join(f"@r.xcore.xload.{name}.rbody[i]" for name in LOAD_RESISTORS["n"]),
+        f"let iref_bus = {REFERENCE_OUTPUT}",
+        "let ilsb = " + " + ".join(LSB_SWITCHES),
         "set wr_singlescale=false",
-        f"wrdata {wrdata} {' '.join(SAVED)}",
+        f"wrdata {wrdata} {' '.join(name if not name.startswith('smp') else f'v({name})' for name in SAVED)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def average(time, values, inside):
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def falling_edge(clock_index):
     return FIRST_EDGE + clock_index * PERIOD + PERIOD / 2
 
 
-def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
+def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start, vdd, dvdd):
     output = vectors["outn_minus_outp"]
 
     # a code applied in clock n reaches the output at the falling edge of clock n + 1,
@@ -150,27 +171,51 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
     msb_inl, _ = linearity.msb_transition_inl(levels)
     lsb_volts = (levels[255] - levels[0]) / 255
 
-    # final full scale: the last 25 clocks of the hold, averaged
+    # final full scale: 25 clocks at code 255 after the steps and the random codes, averaged
     ready_index = np.flatnonzero(vectors["ready"] > dvdd / 2)
     if ready_index.size == 0:
         raise SystemExit("dac: READY never rose")
     ready_time = time[ready_index[0]]
-    ends = np.array([falling_edge(index) - 0.2e-9 for index in range(1, hold_clocks)])
-    if ends[-1] < ready_time + 2 * FINAL_CLOCKS * PERIOD:
-        raise SystemExit("dac: the full-scale hold ends too soon after READY")
-    samples = waveform.sample(time, output, ends)
-    final = samples[-FINAL_CLOCKS:].mean()
-
-    # wake-up: the first clock after which every end-of-period sample stays within half an LSB.
-    # The final slot starts after the limit, so a wake-up beyond it is seen, and an output
-    # still moving inside the final slot has not woken up at all.
-    if ends[-FINAL_CLOCKS] < EN_RISE + WAKEUP_LIMIT:
-        raise SystemExit("dac: the final slot starts before the wake-up limit, so a late wake-up would go unseen")
-    outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
-    if outside.size and outside[-1] >= len(samples) - FINAL_CLOCKS:
+    final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_CLOCKS)])
+    if final_ends[0] < ready_time + FINAL_CLOCKS * PERIOD:
+        raise SystemExit("dac: the final level is taken too soon after READY")
+    final_samples = waveform.sample(time, output, final_ends)
+    final = final_samples.mean()
+    if np.any(np.abs(final_samples - final) > SETTLE_FRACTION * lsb_volts):
         raise SystemExit("dac: the full-scale output is still moving in the final slot")
-    settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
+
+    # wake-up: the first clock after which every end-of-period sample of the hold stays within
+    # half an LSB of the final level. The hold runs past the limit, so a late wake-up is seen,
+    # and one still outside at the end of the hold counts until the final slot.
+    ends = np.array([falling_edge(index) - 0.2e-9 for index in range(1, hold_clocks)])
+    if ends[-1] < EN_RISE + WAKEUP_LIMIT:
+        raise SystemExit("dac: the full-scale hold ends before the wake-up limit, so a late wake-up would go unseen")
+    samples = waveform.sample(time, output, ends)
+    outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
+    if outside.size and outside[-1] == len(samples) - 1:
+        settled_at = final_ends[0]
+    else:
+        settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
     wakeup = settled_at - EN_RISE
+
+    # peak of the output during the wake-up against its final level
+    waking = (time >= EN_RISE) & (time <= ends[-1])
+    wake_peak_ratio = output[waking].max() / final
+
+    # the final level against the reference it was calibrated to: 15 cells at the CAL bus
+    # current and the lsb segment's 15 units, all averaged over the same final clocks
+    last = (time >= final_ends[0] - PERIOD) & (time <= final_ends[-1])
+    full_scale = abs(average(time, vectors["iload"], last))
+    expected = 15 * abs(average(time, vectors["iref_bus"], last)) + abs(average(time, vectors["ilsb"], last))
+    anchor_lsb = (full_scale - expected) / (full_scale / 255)
+
+    # cells whose SMP was high for at least one clock between EN and READY
+    sampled = 0
+    before_ready = (time >= EN_RISE) & (time <= ready_time)
+    for cell in range(16):
+        high = vectors[f"smp{cell}"][before_ready] > dvdd / 2
+        if np.trapezoid(high.astype(float), time[before_ready]) >= PERIOD:
+            sampled += 1
 
     # supply power over the random codes, whole clocks
     start, stop = falling_edge(random_start), falling_edge(random_start + RANDOM_CODES)
@@ -180,6 +225,10 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
     toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + RANDOM_CODES], codes[random_start + 1:random_start + RANDOM_CODES + 1]))
     return {
         "wakeup_us": wakeup * 1e6,
+        "wake_peak_ratio": wake_peak_ratio,
+        "anchor_lsb": anchor_lsb,
+        "full_scale_ua": full_scale * 1e6,
+        "cells_sampled_in_wake": sampled,
         "ready_us": (ready_time - EN_RISE) * 1e6,
         "msb_inl_lsb": msb_inl,
         "final_fs_v": final,
@@ -188,6 +237,14 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd):
         "analog_dvdd_mw": dvdd_power * 1e3,
         "input_density": toggles / (8 * RANDOM_CODES),
     }, levels
+
+
+def check_calibration(figures):
+    """A converter whose cells were never calibrated can still settle to a level of its own."""
+    if abs(figures["anchor_lsb"]) > ANCHOR_LIMIT_LSB:
+        raise SystemExit(f"dac: the final full scale is {figures['anchor_lsb']:.3g} LSB from 15 CAL bus references and the lsb segment")
+    if figures["cells_sampled_in_wake"] < 16:
+        raise SystemExit(f"dac: only {figures['cells_sampled_in_wake']} of 16 cells were sampled during WAKE")
 
 
 def logic_power_mw(density, folder, corner_lib):
@@ -228,7 +285,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(image)
 
-    codes, hold_clocks, steps, random_start = schedule()
+    codes, hold_clocks, steps, random_start, final_start = schedule()
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     run = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True)
@@ -238,7 +295,7 @@ def main():
         raise SystemExit(f"dac: ngspice failed (exit {run.returncode}); see {folder}/ngspice.log")
 
     time, vectors = waveform.read_wrdata(folder / "dac.wrdata", SAVED)
-    figures, levels = measure(time, vectors, codes, hold_clocks, steps, random_start, vdd, dvdd)
+    figures, levels = measure(time, vectors, codes, hold_clocks, steps, random_start, final_start, vdd, dvdd)
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     lib = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_n40C_1v95"}.get(process, "tt_025C_1v80")
     figures["logic_mw"] = logic_power_mw(figures["input_density"], folder,
@@ -247,6 +304,8 @@ def main():
     figures["ngspice_cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    check_calibration(figures)
 
 
 if __name__ == "__main__":

@@ -129,10 +129,16 @@ let err_p_down = abs(v(ioutp) - vp_low)
 let err_n_down = abs(v(ioutn) - vn_low)
 let band_p = lsb_p / 2
 let band_n = lsb_n / 2
-meas tran tp_up when err_p_up=band_p cross=last from=665n to=674.5n
-meas tran tn_up when err_n_up=band_n cross=last from=665n to=674.5n
-meas tran tp_down when err_p_down=band_p cross=last from=785n to=794.5n
-meas tran tn_down when err_n_down=band_n cross=last from=785n to=794.5n
+* last time point outside the band within each window, zero if none; a measure of the last crossing
+* fails when a side never enters the band
+let out_p_up = (err_p_up gt band_p) * (time ge 665n) * (time le 674.5n)
+let out_n_up = (err_n_up gt band_n) * (time ge 665n) * (time le 674.5n)
+let out_p_down = (err_p_down gt band_p) * (time ge 785n) * (time le 794.5n)
+let out_n_down = (err_n_down gt band_n) * (time ge 785n) * (time le 794.5n)
+let tp_up = vecmax(out_p_up * time)
+let tn_up = vecmax(out_n_up * time)
+let tp_down = vecmax(out_p_down * time)
+let tn_down = vecmax(out_n_down * time)
 
 * a side still outside the band at the end of the period has not settled in it,
 * whatever its last crossing, so it counts the whole period
@@ -146,10 +152,10 @@ let open_p_down = ep_down gt band_p
 let open_n_down = en_down gt band_n
 
 * falling edges after the registering edges at 660 ns and 780 ns
-let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up - 665n) * 1e9
-let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up - 665n) * 1e9
-let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down - 785n) * 1e9
-let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down - 785n) * 1e9
+let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up gt 665n) * (tp_up - 665n) * 1e9
+let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up gt 665n) * (tn_up - 665n) * 1e9
+let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down gt 785n) * (tp_down - 785n) * 1e9
+let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down gt 785n) * (tn_down - 785n) * 1e9
 let time_ns = max(max(settle_p_up, settle_n_up), max(settle_p_down, settle_n_down))
 let lsb_mv = (lsb_p + lsb_n) * 500
 print settle_p_up settle_n_up settle_p_down settle_n_down lsb_mv time_ns

@@ -162,38 +162,86 @@ xrxs nvxb PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 xshr AVDD VSWH nxr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16 lsb units, 32 uA
 xshb nxr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* regulator, pmos pair, then a common-source stage into the pass mirror
-* the pmos pair cannot pull its own output above the tail node, so it drives the pass device through
-* xcs and xcl, which also turn the pass off completely when VSWH is high
+
+* vswh regulator
+* pmos pair into a degenerated common-source stage and the pass mirror, with the
+* decoupling as the output pole and an integrator with a zero at no1 for the dc level
 * tail, 20 uA
 xota nta vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* input pair, 10 uA each
-xoa noa nvx nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob no1 nxr nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoma noa noa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xomb no1 noa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a few uA at rest
-xcs ngp no1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pass mirror input, ratio 5
-xcl ngp ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sources 30 uA with 0.12 V across it at ss
-xpass VSWH ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* minimum load, 10 uA
-xbleed VSWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* decoupling, 20 gate charges of 11 fC per clock edge
-xshc VSWH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+* lvt, lengthened for gain
+xoa noa nvx nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob no1 nxr nta AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoma noa noa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xomb no1 noa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* zero near 1.2 MHz, about three times below the unity-gain frequency at the bleed current
+xrz no1 nz VSS sky130_fd_pr__res_high_po w=0.35 l=36
+xcz nz nzr sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* The integrator returns to a diode at the idle level of no1 rather than to VSS, so no1
+* starts near its operating point at wake-up instead of waiting for the capacitor to charge.
+* 6 uA
+xzp nzr vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzd nzr nzr VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=7.58 ps=7.58
+* While the pass stage runs above about 200 uA (wake-up ramp) xaw holds the integrator at
+* the diode level, because a wound-up integrator left VSWH 30 to 60 mV high for 500 ns.
+* about a thirtieth of the pass current into 200 kohm
+xwm nwu ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.78 ps=5.78
+xrw nwu VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* wide lvt, conducts with 1.5 V on its gate at ss, -40 C
+xaw nz nwu nzr VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the degeneration keeps the stage transconductance within a factor of three from the
+* bleed current to the full switching load
+xcs ngp no1 ncs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcs ncs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
+* pass mirror, ratio 5
+xcl ngp ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 170 uA with 0.1 V across it at ss, -40 C, 1.62 V, l = 0.5 um for its leakage in power-down
+xpass VSWH ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* wake-up boost, pulls the pass mirror while the replica source sits below an lvt threshold,
+* that is until VSWH is within 0.1 to 0.3 V of its level, so VSWH rises as early as the bias lines
+xbi nbo nxr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbp nbo vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbst ngp nbo VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum load, 30 uA, sets the lowest transconductance of the pass stage
+xbleed VSWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* sink, off while the copy of xcs carries more than the 4 uA of xhr, so it acts only once
+* the loop has nearly shut the pass stage, and then sinks up to 200 uA
+xhk nsk no1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhr nsk vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd nsk nsk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhs VSWH nsk VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* decoupling, 36 MIM units
+xshc VSWH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=36
 
 * switch-off level VSWL
-* flipped follower, VSWL sits one cascode vgs below VBC, near the unit source drain level
-* 5 uA
-xslp nsl vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* unit cascode density
-xslf nsl VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* shunt, sinks the gate charge
-xsls VSWL nsl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* charges the decoupling at wake-up, about 1 uA once settled
-xslb AVDD VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslc VSWL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+* reference, a follower one cascode vgs below VBC at the unit cascode density, 5 uA
+xlrf AVDD VBC nvl VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlri nvl VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* regulator, the same loop as on VSWH with the shunt as its output device
+* tail, 20 uA
+xlt nlt vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide lvt pair, keeps its tail current at the 0.34 V input of ff
+xla no2 nvl nlt AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlb nlb VSWL nlt AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* lvt mirror, leaves the pair 0.3 V of drain at the low end of VSWL
+xlma nlb nlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlmb no2 nlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* zero near 0.9 MHz, returned to the mirror diode for the same reason as on VSWH
+xrzl no2 nzl VSS sky130_fd_pr__res_high_po w=0.35 l=48
+xczl nzl nlb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* shunt, sinks 150 uA of switching load with 0.3 V across it
+xsls VSWL no2 nls VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrls nls VSS VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+* follower at four times the reference density, sources about 20 uA at the VSWL level, so the
+* shunt always conducts, and charges the decoupling at wake-up
+xslb nsb VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The follower current, mirrored at about a tenth into 200 kohm, holds the integrator at the
+* mirror diode level while it exceeds about 50 uA (wake-up).
+xsbd nsb nsb AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsbm nwl nsb AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwl nwl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xawl nzl nwl nlb VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* decoupling, 24 MIM units
+xslc VSWL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
 
 * power-down clamps
 * dumps the bench reference
@@ -208,7 +256,13 @@ xqg ngp PDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 xqo no1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqh VSWH PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xql VSWL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqf nsl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqz nz PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqzr nzr PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbo nbo PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqk nsk PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqo2 no2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqz2 nzl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqvl nvl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqs nps PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr VPRE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

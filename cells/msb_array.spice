@@ -21,11 +21,4 @@ xc13 GP13 GN13 GC13 SMP13 PRE PD VBN VBC VPRE OUTP OUTN CAL DVDD VSS msb_cell
 xc14 GP14 GN14 GC14 SMP14 PRE PD VBN VBC VPRE OUTP OUTN CAL DVDD VSS msb_cell
 xc15 GP15 GN15 GC15 SMP15 PRE PD VBN VBC VPRE OUTP OUTN CAL DVDD VSS msb_cell
 
-* wire, about 400 um each along the row
-cwcal CAL VSS 100f
-cwoutp OUTP VSS 100f
-cwoutn OUTN VSS 100f
-cwvbn VBN VSS 100f
-cwvbc VBC VSS 100f
-
 .ends msb_array

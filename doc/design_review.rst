@@ -121,6 +121,79 @@ Cases of the second reading
      - The model gets only LSB-unit, reference and uncalibrated cell currents and predicts the calibrated ones.
      - open; the model is not built yet
 
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R10
+     - At wake-up VBN overshoots, and the output at code 255 reaches 1.65 to 1.86 times full scale for about
+       100 ns at every corner.
+     - high
+     - Not fixed yet. bias_gen must bring VBN up without overshoot.
+     - dac bench prints wake_peak_ratio at every corner, at most 1.1.
+     - open; WAKEPEAK
+   * - R11
+     - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
+     - high
+     - Both rails are regulated by loops with an integrator and a zero, 64.8 pF on VSWH and 43.2 pF on VSWL,
+       a sink on VSWH and a larger pass stage (design note on the low-swing rail loops).
+     - settle bench at every corner on the extracted msb_array.
+     - SETTLE
+   * - R12
+     - XSPICE devices cut ngspice's trtol to 1, which made the whole-converter runs about a third slower.
+     - medium
+     - `.options xtrtol=7` in the dac bench, after the driver pull-downs were narrowed so that no driver sticks
+       at ss (design notes on the whole-converter bench run time and on the driver pull-down ratio).
+     - dac bench against trtol 1 on the same samples at tt and ss; CPU time of every bench in the README.
+     - fixed; the run still takes more than its 8 CPU-minutes here
+   * - R13
+     - Wake-up and MSB INL passed even when SMP never calibrates a cell, because the final level came from the
+       same run.
+     - medium
+     - The dac bench compares the final full-scale current with 15 times the CAL bus current plus the LSB
+       segment's current, within 1 LSB, counts the cells sampled during WAKE, and fails on either.
+     - dac bench (anchor_lsb, cells_sampled_in_wake) at every corner; pytest cases of a 2 LSB offset and an
+       unsampled cell.
+     - ANCHOR
+   * - R14
+     - The VSWH regulator and the VSWL follower had no stability check.
+     - medium
+     - Loop-gain runs of both rails by Tian's method at the bleed current and under the 115 uA and 80 uA
+       switching load.
+     - locked rows vswh_regulator_stability and vswl_regulator_stability at every corner.
+     - RAILS
+   * - R15
+     - A loop with reversed feedback read about 270 degrees of phase margin and passed.
+     - medium
+     - Every loop-gain run prints its low-frequency phase, DC gain and gain margin, and prints -1 as its
+       margin unless T starts within 20 degrees of zero phase with more than 20 dB of gain.
+     - loop and bias benches; the planted fault with the VSWH pair's inputs swapped, caught by the
+       vswh_regulator_stability row.
+     - fixed; the planted fault reads -7.2 degrees at tt (`signoff sim` of the bias bench on a patched copy)
+   * - R16
+     - PRE releases the CAL bus dump about 5 ns before GC connects cell 0, so the first calibration starts
+       from about 1 V on the hold node.
+     - low
+     - Not fixed yet. A PRE registered a clock behind the state holds the dump through the first WAKE clock,
+       but it took the synthesised logic to 251 to 255 cells against its 250.
+     - cal bench: hold node of cell 0 at SMP rising.
+     - open
+   * - R17
+     - READY decodes two state bits that both change from BIAS to WAKE, so a skew can pulse it.
+     - low
+     - Not fixed yet, for the same cell count as R16.
+     - registered READY; gate-level runs with delays.
+     - open
+
 Records at the slow corner
 --------------------------
 

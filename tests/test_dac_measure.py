@@ -11,7 +11,7 @@ import dac  # noqa: E402
 
 def synthetic_run(wake_settled, unit_error_code=None):
     """An ideal converter output for the bench's schedule, with a wake-up that settles at a known time."""
-    codes, hold_clocks, steps, random_start = dac.schedule()
+    codes, hold_clocks, steps, random_start, final_start = dac.schedule()
     lsb = 2e-3
     time = np.arange(0, dac.FIRST_EDGE + len(codes) * dac.PERIOD, 0.05e-9)
     output = np.zeros_like(time)
@@ -23,9 +23,15 @@ def synthetic_run(wake_settled, unit_error_code=None):
     # full scale approaches its final level during the wake-up
     waking = time < wake_settled
     output[waking] -= 10 * lsb * (wake_settled - time[waking]) / wake_settled
-    ready = np.where(time > dac.EN_RISE + dac.READY_CLOCKS * dac.PERIOD, 1.8, 0.0)
-    vectors = {"outn_minus_outp": output, "ready": ready, "iavdd": np.full_like(time, 1e-3), "idvdd": np.full_like(time, 2e-4)}
-    return time, vectors, codes, hold_clocks, steps, random_start
+    ready_time = dac.EN_RISE + dac.READY_CLOCKS * dac.PERIOD
+    ready = np.where(time > ready_time, 1.8, 0.0)
+    vectors = {"outn_minus_outp": output, "ready": ready, "iavdd": np.full_like(time, 1e-3), "idvdd": np.full_like(time, 2e-4),
+               "iload": output / 1e3, "iref_bus": np.full_like(time, -16 * lsb / 1e3), "ilsb": np.full_like(time, 15 * lsb / 1e3)}
+    # each cell sampled once in its WAKE slot of 12 clocks, from clock 1 to clock 10
+    for cell in range(16):
+        start = dac.EN_RISE + (43 + 12 * cell + 1) * dac.PERIOD
+        vectors[f"smp{cell}"] = np.where((time > start) & (time < start + 10 * dac.PERIOD), 1.8, 0.0)
+    return time, vectors, codes, hold_clocks, steps, random_start, final_start
 
 
 def test_wakeup_and_inl_of_a_known_output():
@@ -59,9 +65,48 @@ def test_late_wakeup_is_measured_beyond_the_limit():
 
 
 def test_output_still_moving_at_the_end_fails():
-    time, vectors, codes, hold_clocks, *rest = synthetic_run(2.0e-6)
-    end = dac.falling_edge(hold_clocks)
+    time, vectors, *rest, final_start = synthetic_run(2.0e-6)
+    end = dac.falling_edge(final_start + dac.FINAL_CLOCKS + 2)
     drifting = (time > end - 20 * dac.PERIOD) & (time < end)
     vectors["outn_minus_outp"][drifting] += 4e-3 * (time[drifting] - (end - 20 * dac.PERIOD)) / (20 * dac.PERIOD)
     with pytest.raises(SystemExit, match="still moving"):
-        dac.measure(time, vectors, codes, hold_clocks, *rest, 1.8, 1.8)
+        dac.measure(time, vectors, *rest, final_start, 1.8, 1.8)
+
+
+def test_output_unsettled_through_the_hold_reads_the_final_slot():
+    figures, _ = dac.measure(*synthetic_run(3.8e-6), 1.8, 1.8)
+    assert figures["wakeup_us"] > 3.3
+
+
+def test_calibrated_full_scale_meets_its_anchor():
+    figures, _ = dac.measure(*synthetic_run(2.0e-6), 1.8, 1.8)
+    assert figures["anchor_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["cells_sampled_in_wake"] == 16
+    assert figures["wake_peak_ratio"] == pytest.approx(1, abs=1e-9)
+    dac.check_calibration(figures)
+
+
+def test_full_scale_two_lsb_off_its_anchor_fails():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    vectors["iref_bus"] = vectors["iref_bus"] * (1 + 2 / 240)
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    assert figures["anchor_lsb"] == pytest.approx(-2, rel=1e-3)
+    with pytest.raises(SystemExit, match="CAL bus"):
+        dac.check_calibration(figures)
+
+
+def test_cell_never_sampled_fails():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    vectors["smp7"] = np.zeros_like(time)
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    assert figures["cells_sampled_in_wake"] == 15
+    with pytest.raises(SystemExit, match="15 of 16"):
+        dac.check_calibration(figures)
+
+
+def test_wake_overshoot_is_reported():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    bump = (time > 0.3e-6) & (time < 0.4e-6)
+    vectors["outn_minus_outp"][bump] = 1.7 * 255 * 2e-3
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    assert figures["wake_peak_ratio"] == pytest.approx(1.7, rel=1e-9)

@@ -59,7 +59,22 @@ with the cells at their preset currents, and a side still outside the band at th
 whole period. power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the
 logic's power from OpenSTA on the synthesised netlist (0.20 mW of the 1.69 mW).
 
-Every figure above is from a schematic simulation; no layout is drawn yet.
+## Layout
+
+msb_array is drawn by layout/msb_array.py (`make layout`, build/layout/msb_array.gds, never committed) and is
+signed off on its own by signoff/msb_array.toml: DRC in KLayout and Magic, LVS in netgen, capacitance-only
+extraction, and one row of its own, trim_share, the largest share of the memory trim range that any extracted
+cell needs to reach the CAL reference. Every row of signoff/rinsetrim.toml that holds msb_array (cal_error,
+function, wakeup, power and settle, and the pd bench) simulates its extraction instead of the schematic. That
+netlist is Magic's extraction with the parallel fingers of each device merged back into one instance with m and
+the shorted dummies left out (layout/merge_fingers.py), with every wiring capacitor kept, because the 868 fingers
+and dummies would add about 610 transistors to the 950 of the core in every whole-converter run. The floorplan, the
+common-centroid pattern of the coarse sources and the extracted wiring are in the design note on the msb_array
+layout.
+
+![msb_array layout](doc/msb_array_layout.png)
+
+The plot is written by layout/render.py from the GDS (`make doc/msb_array_layout.png`).
 
 ![Wake-up and code steps](doc/dac_tt.png)
 
@@ -108,20 +123,32 @@ EN is synchronised in 3 clocks, so READY rises 235 clocks after EN at RANGE 3 an
 | rinsetrim/ | Python package: wrdata reading, clocked sampling, endpoint INL and DNL |
 | tests/ | pytest tests, the logic testbench (tests/logic) and inputs written for them (tests/cases) |
 | flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd |
+| layout/ | the script that draws msb_array, the merge of its extracted fingers, and the plot of the layout |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review table and design notes |
+
+## First run
+
+On a machine with the tools below, these two commands install the Python packages that the project imports
+(requirements.txt, the list that CI installs from) and run the whole-converter bench at tt with its plot:
+
+```
+make setup
+make sim
+```
 
 ## Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys with
-read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (and Matplotlib for
-`make sim`), and the sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
+read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of requirements.txt
+(NumPy, pytest, and Matplotlib for `make sim`), and the sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
 | Command | Action |
 |---|---|
-| `make` | compiles the logic for d_cosim and synthesises it, printing its flip-flop and cell counts |
+| `make setup` | installs the Python packages of requirements.txt |
+| `make` | compiles the logic for d_cosim and synthesises it, printing its flip-flop and cell counts, draws msb_array and extracts it |
 | `make sim` | runs the whole-converter bench at tt and writes doc/dac_tt.png |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
 
