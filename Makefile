@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings review-r4 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -35,6 +35,25 @@ build/extracted/msb_array_merged.spice: build/layout/msb_array.gds cells/msb_arr
 
 doc/msb_array_layout.png: build/layout/msb_array.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@ 1400
+
+CROSSINGS := ff_85C_1v62 ss_85C_1v62 tt_n40C_1v80 tt_85C_1v80 ss_n40C_1v62_rc_low ff_85C_1v98_rc_high
+CROSSING_BENCHES := cell loop bias cal settle
+
+# outside CI; about 80 CPU-minutes, one ngspice at a time
+crossings: layout
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			samples=; [ $$bench = cal ] && samples="--samples 2"; \
+			echo "== $$bench $$corner"; \
+			signoff sim flow/crossings.toml $$bench --corner $$corner $$samples -j 1 \
+				--out build/crossings/$$bench-$$corner || status=1; \
+		done; \
+	done; exit $$status
+
+# once, outside CI: EN low for 50 ns with CLK stopped, at the slow corner
+review-r4: all
+	signoff sim flow/review.toml enable_glitch --corner ss_n40C_1v62 --out build/review/r4
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

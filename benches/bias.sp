@@ -13,7 +13,7 @@ iref refsup iref 20u
 vr0 range0 0 {dvdd}
 vr1 range1 0 {dvdd}
 
-* power-down from tpd to trel, then preset for 40 clocks
+* power-down from tpd to trel, then preset for 400 ns, two thirds of the BIAS state
 vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd+100p} {dvdd} {trel} {dvdd} {trel+100p} 0)
 vpdb pdbsrc 0 pwl(0 {dvdd} {tpd} {dvdd} {tpd+100p} 0 {trel} 0 {trel+100p} {dvdd})
 vpre presrc 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd} {trel+400n} {dvdd} {trel+400.1n} 0)

@@ -1,8 +1,8 @@
 msb array calibrated in wake-length slots, then each cell measured alone
 
 .param tck=10n tr=100p tbias=100n
-* first slot 43 clocks after EN: two synchroniser stages, the step out of OFF and 40 clocks of BIAS
-.param twake=430n tslot=120n
+* first slot 63 clocks after EN: two synchroniser stages, the step out of OFF and 60 clocks of BIAS
+.param twake=630n tslot=120n
 .param tmeas={twake+16*tslot} tstep=20n
 .csparam twake={twake}
 .csparam tslot={tslot}

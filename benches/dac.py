@@ -16,7 +16,7 @@ from rinsetrim import linearity, waveform  # noqa: E402
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
 EN_RISE = 103e-9
-READY_CLOCKS = 235
+READY_CLOCKS = 255
 FINAL_CLOCKS = 25
 HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6

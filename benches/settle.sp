@@ -22,8 +22,8 @@ ren enpin en 1k
 vrange rangepin 0 {dvdd}
 rrange0 rangepin range0 1k
 rrange1 rangepin range1 1k
-* code 255 registered at 660 ns, code 0 at 780 ns
-vcode dcode 0 pwl(0 0 652.95n 0 653.05n {dvdd} 772.95n {dvdd} 773.05n 0)
+* code 255 registered at 860 ns, code 0 at 980 ns
+vcode dcode 0 pwl(0 0 852.95n 0 853.05n {dvdd} 972.95n {dvdd} 973.05n 0)
 
 * logic in Icarus, behind bridges with 100 ps edges and 1 kOhm outputs
 .model tologic adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
@@ -111,13 +111,13 @@ ctilen ioutn 0 0.5p
 .options klu
 .control
 save v(ioutp) v(ioutn)
-tran 0.1n 890n 0 0.1n
+tran 0.1n 1090n 0 0.1n
 
 * levels at the end of each hold, just ahead of the falling edge
-meas tran vp_high find v(ioutp) at=764.5n
-meas tran vn_high find v(ioutn) at=764.5n
-meas tran vp_low find v(ioutp) at=884.5n
-meas tran vn_low find v(ioutn) at=884.5n
+meas tran vp_high find v(ioutp) at=964.5n
+meas tran vn_high find v(ioutn) at=964.5n
+meas tran vp_low find v(ioutp) at=1084.5n
+meas tran vn_low find v(ioutn) at=1084.5n
 let lsb_p = abs(vp_low - vp_high) / 255
 let lsb_n = abs(vn_high - vn_low) / 255
 
@@ -131,10 +131,10 @@ let band_p = lsb_p / 2
 let band_n = lsb_n / 2
 * last time point outside the band within each window, zero if none; a measure of the last crossing
 * fails when a side never enters the band
-let out_p_up = (err_p_up gt band_p) * (time ge 665n) * (time le 674.5n)
-let out_n_up = (err_n_up gt band_n) * (time ge 665n) * (time le 674.5n)
-let out_p_down = (err_p_down gt band_p) * (time ge 785n) * (time le 794.5n)
-let out_n_down = (err_n_down gt band_n) * (time ge 785n) * (time le 794.5n)
+let out_p_up = (err_p_up gt band_p) * (time ge 865n) * (time le 874.5n)
+let out_n_up = (err_n_up gt band_n) * (time ge 865n) * (time le 874.5n)
+let out_p_down = (err_p_down gt band_p) * (time ge 985n) * (time le 994.5n)
+let out_n_down = (err_n_down gt band_n) * (time ge 985n) * (time le 994.5n)
 let tp_up = vecmax(out_p_up * time)
 let tn_up = vecmax(out_n_up * time)
 let tp_down = vecmax(out_p_down * time)
@@ -142,20 +142,20 @@ let tn_down = vecmax(out_n_down * time)
 
 * a side still outside the band at the end of the period has not settled in it,
 * whatever its last crossing, so it counts the whole period
-meas tran ep_up find err_p_up at=674.5n
-meas tran en_up find err_n_up at=674.5n
-meas tran ep_down find err_p_down at=794.5n
-meas tran en_down find err_n_down at=794.5n
+meas tran ep_up find err_p_up at=874.5n
+meas tran en_up find err_n_up at=874.5n
+meas tran ep_down find err_p_down at=994.5n
+meas tran en_down find err_n_down at=994.5n
 let open_p_up = ep_up gt band_p
 let open_n_up = en_up gt band_n
 let open_p_down = ep_down gt band_p
 let open_n_down = en_down gt band_n
 
-* falling edges after the registering edges at 660 ns and 780 ns
-let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up gt 665n) * (tp_up - 665n) * 1e9
-let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up gt 665n) * (tn_up - 665n) * 1e9
-let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down gt 785n) * (tp_down - 785n) * 1e9
-let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down gt 785n) * (tn_down - 785n) * 1e9
+* falling edges after the registering edges at 860 ns and 980 ns
+let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up gt 865n) * (tp_up - 865n) * 1e9
+let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up gt 865n) * (tn_up - 865n) * 1e9
+let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down gt 985n) * (tp_down - 985n) * 1e9
+let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down gt 985n) * (tn_down - 985n) * 1e9
 let time_ns = max(max(settle_p_up, settle_n_up), max(settle_p_down, settle_n_down))
 let lsb_mv = (lsb_p + lsb_n) * 500
 print settle_p_up settle_n_up settle_p_down settle_n_down lsb_mv time_ns

@@ -102,7 +102,7 @@ Cases of the second reading
    * - C2
      - At RANGE 0 the sequencer reaches READY 363 clocks after EN (3.63 us), over the 3 us wake-up limit.
      - Keep every WAKE slot short enough at each RANGE, and run the wake-up bench at RANGE 0.
-     - fixed in the logic: READY rises 267 clocks (2.67 us) after EN at RANGE 0, checked in the logic
+     - fixed in the logic: READY rises 287 clocks (2.87 us) after EN at RANGE 0 with the 60-clock BIAS, checked in the logic
        testbench; the whole-converter run at RANGE 0 is not made yet
    * - C3
      - A final value taken just after READY can hide a common calibration error that the RUN rotation removes

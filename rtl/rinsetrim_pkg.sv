@@ -9,7 +9,7 @@ package rinsetrim_pkg;
         RUN  = 2'd3
     } state_t;
 
-    localparam int BIAS_CLOCKS = 40;
+    localparam int BIAS_CLOCKS = 60;
     localparam int RUN_CLOCKS  = 25;
     localparam int RUN_SAMPLE_LAST = 22;
 

@@ -29,7 +29,7 @@ def synthetic_run(wake_settled, unit_error_code=None):
                "iload": output / 1e3, "iref_bus": np.full_like(time, -16 * lsb / 1e3), "ilsb": np.full_like(time, 15 * lsb / 1e3)}
     # each cell sampled once in its WAKE slot of 12 clocks, from clock 1 to clock 10
     for cell in range(16):
-        start = dac.EN_RISE + (43 + 12 * cell + 1) * dac.PERIOD
+        start = dac.EN_RISE + (63 + 12 * cell + 1) * dac.PERIOD
         vectors[f"smp{cell}"] = np.where((time > start) & (time < start + 10 * dac.PERIOD), 1.8, 0.0)
     return time, vectors, codes, hold_clocks, steps, random_start, final_start
 

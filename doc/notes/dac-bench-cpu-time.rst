@@ -125,11 +125,28 @@ needed 4 % fewer than at 1 ns, and the default (0.1 ns) twice as many. Clock edg
 and the logic's inputs from a digital source instead of the analog pins through bridges, changed the count by
 less than 3 %. The logic's outputs change only at slot boundaries during the hold.
 
+Final level after the codes
+---------------------------
+
+The final level is now taken over 25 clocks at code 255 after the MSB steps and the random codes, about 1.7 us
+after READY, and the hold at code 255 ends 3.06 us after EN. With the final slot at the end of the hold, a
+pytest case whose output was still creeping into the slot read its wake-up 0.03 us inside the limit, since
+the slot's own mean had not arrived. Now an output still outside the band when the hold ends is counted as
+woken only at the final slot. The deck has 441 clocks. The MSB steps now begin 20 clocks sooner after READY,
+and the MSB INL of the two tt samples moved from 0.057 and 0.037 to 0.104 and 0.077 LSB (`signoff sim`,
+schematic, 12.7 and 13.5 CPU-minutes), as fewer cells had been calibrated again in RUN by then.
+
+The same deck on the merged extraction of the drawn msb_array took 15.1 and 14.8 CPU-minutes at tt, with an
+MSB INL of 0.132 and 0.109 LSB, and with the regulated rails 17.5 and 17.4 CPU-minutes at ss and 16.4 and
+16.6 at ff, with up to ten runs sharing the machine. The extraction adds 2062 wiring capacitors and about 15 %
+to a run.
+
 Adopted and rejected
 --------------------
 
 Adopted: source times on a whole-picosecond grid, lsb_driver for the four LSB bits, 32 random codes, the
-shorter schedule, a maximum step of 2.5 ns, and xtrtol = 7 together with the narrower pull-downs. Rejected:
+shorter schedule with the final level at its end, a maximum step of 2.5 ns, and xtrtol = 7 together with the
+narrower pull-downs. Rejected:
 the smooth clock, which let wrong codes through on the rising edge at tt, half a period early; chgtol =
 1e-13, which moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the
 transistors; and gear, which was slower.

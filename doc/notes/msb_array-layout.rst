@@ -70,9 +70,12 @@ cascode and the coarse units are drawn finger by finger at the schematic's 2 um.
 simulates each finger at its drawn width, so the memory transistor takes the kit's model for a 5 um device.
 Its current is set by calibration, so this moves only the hold-node voltage.
 
-The layout is checked against a netlist of the array without its estimated wire capacitors, kept beside the
-layout script, because LVS refuses ideal elements. The array's own netlist keeps them until the estimates
-are taken out of it.
+The array's netlist no longer carries estimated wire capacitors, which LVS refuses as ideal elements, and
+every row of the whole converter that holds the array simulates its extraction instead. For those rows
+layout/merge_fingers.py writes the extraction again with the parallel fingers of each device merged into one
+instance with m and the 116 dummies left out, which brings the 868 transistors back to the schematic's 256
+and keeps all 2062 wiring capacitors. A merged instance takes one mismatch draw, as the schematic's m copies
+of the coarse source do.
 
 Extracted wiring capacitance
 ----------------------------
@@ -131,8 +134,8 @@ Problems met while drawing
 ==========================  ========================================  ========================================
 Symptom                     Cause                                     Fix
 ==========================  ========================================  ========================================
-LVS refused the netlist     the five estimated wire capacitors are    the layout is checked against a netlist
-                            ideal elements                            without them
+LVS refused the netlist     the five estimated wire capacitors are    the estimates were taken out of the
+                            ideal elements                            array's netlist
 ct.4 (mcon over li)         contacts spanned the 5 um diffusion of    mcons kept within the local
                             the memory transistor, local              interconnect
                             interconnect only its licons

@@ -128,7 +128,7 @@ module tb_rinsetrim_logic;
         #40;
         d = 8'hff;
         @(negedge clk) resetn = 1'b1;
-        expect_wake("wake-up at RANGE 3", 235);
+        expect_wake("wake-up at RANGE 3", 255);
 
         // full rotation with random codes
         run_codes(16 * 25 + 10);
@@ -141,7 +141,7 @@ module tb_rinsetrim_logic;
         if (ready !== 1'b0) fail("READY survived an EN glitch");
         d = 8'hff;
         wake_clocks(clocks, 2);
-        expect_wake("wake-up after an EN glitch", 233);
+        expect_wake("wake-up after an EN glitch", 253);
 
         // EN low with the clock stopped
         run_codes(30);
@@ -153,13 +153,13 @@ module tb_rinsetrim_logic;
         if (ready !== 1'b0 || pre !== 1'b1) fail("EN low with CLK stopped left the sequencer running");
         #50 resetn = 1'b1;
         #50 clock_on = 1'b1;
-        expect_wake("wake-up after EN low with CLK stopped", 235);
+        expect_wake("wake-up after EN low with CLK stopped", 255);
 
         // RANGE change reruns the wake-up with 20-clock slots
         run_codes(40);
         @(negedge clk) range_sel = 2'd0;
         wait (ready === 1'b0);
-        expect_wake("wake-up after a change to RANGE 0, from READY falling", 40 + 16 * 14);
+        expect_wake("wake-up after a change to RANGE 0, from READY falling", 60 + 16 * 14);
         run_codes(16 * 25);
 
         $display("%0d checks, %0d errors", checks, errors);

@@ -54,7 +54,7 @@ figures (function, wakeup, power) each come from one mismatch sample per run of 
 running in Icarus. wakeup_us is the time from EN to the first clock after which every end-of-period sample at
 code 255 stays within 0.5 LSB of the level averaged over the last 25 clocks of the hold, which run from 3.02 us
 to 3.26 us after EN, past the 3 us limit. The bench fails if the output still moves in that slot. READY itself
-rises 2.35 us after EN. The step settling is taken within the period of the step, from the falling clock edge,
+rises 2.55 us after EN. The step settling is taken within the period of the step, from the falling clock edge,
 with the cells at their preset currents, and a side still outside the band at the end of the period counts the
 whole period. power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the
 logic's power from OpenSTA on the synthesised netlist (0.20 mW of the 1.69 mW).
@@ -79,7 +79,7 @@ The plot is written by layout/render.py from the GDS (`make doc/msb_array_layout
 ![Wake-up and code steps](doc/dac_tt.png)
 
 The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic): the output at code 255
-from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.45 us, then the
+from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.65 us, then the
 MSB-transition steps and the 32 pseudo-random codes.
 
 The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
@@ -107,11 +107,11 @@ The output changes after the falling edge of CLK that follows the registering ed
 | State | Length | Action |
 |---|---|---|
 | OFF | while EN is low | bias gates, IREF, hold nodes and driver rails clamped; the logic's rail is off |
-| BIAS | 40 clocks | clamps released, hold nodes preset to VPRE, bias lines settle |
+| BIAS | 60 clocks | clamps released, hold nodes preset to VPRE, bias lines and rails settle |
 | WAKE | 16 slots of 12 clocks (13, 14, 14 at RANGE 2, 1, 0) | cells 0 to 15 calibrated in turn, SMP high from clock 1 to the slot's last clock but one |
 | RUN | slots of 25 clocks | READY high, the rotation continues, SMP high from clock 1 to 22 |
 
-EN is synchronised in 3 clocks, so READY rises 235 clocks after EN at RANGE 3 and 267 at RANGE 0.
+EN is synchronised in 3 clocks, so READY rises 255 clocks after EN at RANGE 3 and 287 at RANGE 0.
 
 ## Repository
 
