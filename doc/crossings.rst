@@ -37,6 +37,11 @@ merged extraction (Magic's capacitance-only extraction with the parallel fingers
 out). The limits are the specification's, as in the sign-off configuration, and signoff printed the verdict
 of each row.
 
+The runs were made with a BIAS state of 40 clocks, in which the cal bench's first slot starts 430 ns after EN
+and the settle bench's steps fall at 660 and 780 ns. BIAS has since grown to 60 clocks (design note on the
+first cell after BIAS), and the two cal runs that missed were made again with the bench's first slot at
+630 ns (below).
+
 Results
 -------
 
@@ -128,7 +133,7 @@ Results
 The benches print more figures that no row judges. Those that bear on the failures below are listed here
 from the same runs. The reference drift is the largest departure of the CAL reference in an earlier slot
 from its reading in the last slot, over both samples. The rail start-up is the last time after PD falls
-that VSWH or VSWL lies 10 mV or more from its level, against the 400 ns of the BIAS state.
+that VSWH or VSWL lies 10 mV or more from its level, against the 400 ns that the BIAS state then lasted.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +219,9 @@ likely still settling when it samples. The bias bench agrees at ss_n40C_1v62_rc_
 still 12.8 % off 450 ns after PD falls and VSWL takes 834 ns to come within 10 mV. At ss_85C_1v62 the bias
 bench alone settles by 450 ns, so there the load of the array and the drivers on the lines probably slows
 them.
+
+With BIAS at 60 clocks, `signoff sim flow/crossings.toml cal --corner CORNER --samples 2 -j 1` gives 0.112 and
+0.126 LSB at ss_85C_1v62 and 0.034 and 0.035 LSB at ss_n40C_1v62_rc_low, both met.
 
 Margins
 -------

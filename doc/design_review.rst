@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work, and the findings below were fixed in the
 plan. A second set of cases (C1 to C5) came from a later reading of the plan and the specification; each was
-taken as far as the first cut allows. Every entry names the test or run that covers it and its status in the
-current schematic. Figures quoted here come from schematic simulations named in the last column.
+taken as far as the first cut allows, and a third set (R10 to R17) came from the review of the first cut.
+Every entry names the test or run that covers it and its status. Figures quoted here come from the
+simulations named in the last column, on the schematic except where the extracted msb_array is named.
 
 Findings of the plan review
 ---------------------------
@@ -46,7 +47,8 @@ Findings of the plan review
      - high
      - EN reaches the logic as an asynchronous reset released through two stages, and clears READY.
      - logic testbench (tests/logic) with an EN glitch and EN low with CLK stopped.
-     - fixed in the logic; the whole-converter run of the second case at ss_n40C_1v62 is not made yet
+     - fixed; `make review-r4` at ss_n40C_1v62 (extracted msb_array, no mismatch): READY fell, and the output
+       woke again 1.70 us after EN rose
    * - R5
      - The logic's leakage and a running clock broke the 2 uA power-down limit.
      - high
@@ -59,8 +61,8 @@ Findings of the plan review
      - medium
      - Budget every run within 170 CPU-minutes.
      - CPU time of each bench, recorded in the README.
-     - open: one whole-converter run takes 28 to 32 CPU-minutes here against 8, and the whole of CI 247
-       against 170 (design note on the whole-converter bench run time)
+     - open: one whole-converter run takes 13 to 15 CPU-minutes here against 8, and the whole of CI 157
+       against 170 (met) and the later 120 (design note on the whole-converter bench run time)
    * - R7
      - A combinational SMP decode could glitch at a slot boundary and move a held gate.
      - medium
@@ -108,9 +110,8 @@ Cases of the second reading
      - A final value taken just after READY can hide a common calibration error that the RUN rotation removes
        later.
      - Take the final level after a whole RUN rotation past READY.
-     - open; the dac bench takes its final level from the last RUN slot of a hold that ends 1.2 us after READY
-       (3.5 us after EN, so a wake-up past the limit is seen), because a whole rotation doubles the run's CPU
-       time
+     - open; the dac bench takes its final level 1.7 us after READY, after the MSB steps and the random codes,
+       which is not a whole RUN rotation (4 us), because a whole rotation would add about 40 % to the run
    * - C4
      - No row judges cells recalibrated while other cells switch codes at full rate.
      - Follow WAKE with a RUN rotation under large code steps in the cal bench.
@@ -140,14 +141,15 @@ Findings of the review of the first cut
      - high
      - Not fixed yet. bias_gen must bring VBN up without overshoot.
      - dac bench prints wake_peak_ratio at every corner, at most 1.1.
-     - open; WAKEPEAK
+     - open; 1.67 to 1.82 in the clean-clone sign-off run (extracted msb_array)
    * - R11
      - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
      - high
      - Both rails are regulated by loops with an integrator and a zero, 64.8 pF on VSWH and 43.2 pF on VSWL,
        a sink on VSWH and a larger pass stage (design note on the low-swing rail loops).
      - settle bench at every corner on the extracted msb_array.
-     - SETTLE
+     - fixed; 5.32, 5.37 and 5.82 ns at ff, tt and ss on the extracted msb_array in the clean-clone sign-off run;
+       9.5 ns at the three crossings at 1.62 V (design note on crossings)
    * - R12
      - XSPICE devices cut ngspice's trtol to 1, which made the whole-converter runs about a third slower.
      - medium
@@ -163,14 +165,14 @@ Findings of the review of the first cut
        segment's current, within 1 LSB, counts the cells sampled during WAKE, and fails on either.
      - dac bench (anchor_lsb, cells_sampled_in_wake) at every corner; pytest cases of a 2 LSB offset and an
        unsampled cell.
-     - ANCHOR
+     - fixed; -0.51 to +0.48 LSB and 16 cells at every corner in the clean-clone sign-off run
    * - R14
      - The VSWH regulator and the VSWL follower had no stability check.
      - medium
      - Loop-gain runs of both rails by Tian's method at the bleed current and under the 115 uA and 80 uA
        switching load.
      - locked rows vswh_regulator_stability and vswl_regulator_stability at every corner.
-     - RAILS
+     - fixed; worst 64.5 deg (VSWH, ff) and 74.3 deg (VSWL, ss) in the clean-clone sign-off run
    * - R15
      - A loop with reversed feedback read about 270 degrees of phase margin and passed.
      - medium

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from rinsetrim import waveform
 
-SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd"]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from dac import SAVED  # noqa: E402
 
 
 def dac_run(run_folder, picture):
@@ -23,7 +24,7 @@ def dac_run(run_folder, picture):
     bottom.plot(time * 1e6, vectors["ready"], linewidth=0.6)
     bottom.set_ylabel("READY (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"dac bench, {files[0].parent.name}, schematic")
+    top.set_title(f"dac bench, {files[0].parent.name}, schematic with msb_array extracted")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
 

@@ -154,9 +154,10 @@ transistors; and gear, which was slower.
 Where the budget stands
 -----------------------
 
-A run of the adopted deck costs about 12 CPU-minutes here at tt and ss and 14 at ff, with other runs sharing
-the machine, against the budget of 8. Each clock costs about 1.6 CPU-seconds, nearly all of it in the time
-points that follow the two clock edges, where the 20 drivers, the clock buffer and the bridges switch, and the
-335 clocks that the wake-up figure needs cost about 9 minutes alone. On the faster kind of machine that the
-project has also run on, where the B deck above took 582 CPU-seconds against 1042 here, a run would take about
-7 minutes. A further cut would need fewer transistors switching at each clock edge.
+In the clean-clone sign-off run with the extracted msb_array and the 60-clock BIAS, the six dac runs took 13.3
+to 14.7 CPU-minutes each, 84 in all, against the budget of 8, and the whole of .ci/run 157 CPU-minutes and 26
+minutes on 8 cores. Each clock costs about 1.6 CPU-seconds, nearly all of it in the time points that follow
+the two clock edges, where the 20 drivers, the clock buffer and the bridges switch, and the 335 clocks that
+the wake-up figure needs cost about 9 minutes alone. On the faster kind of machine that the project has also
+run on, where the B deck above took 582 CPU-seconds against 1042 here, a run would take about 7 to 8 minutes.
+A further cut would need fewer transistors switching at each clock edge.

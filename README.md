@@ -32,32 +32,57 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 | Row | Figure | Limit | At tt | Worst over corners and samples | Status |
 |---|---|---|---|---|---|
-| cal_error | cal.error_lsb | at most 0.25 LSB | 0.047 LSB (8 samples) | 0.073 LSB at ff_85C_1v98 | met |
-| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | 0.0004 LSB (not a row corner) | 0.0074 LSB at ff_85C_1v98 | met |
-| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.7 deg | 81.3 deg at ss_n40C_1v62 | met |
-| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 69.3 deg | 64.6 deg at ss_n40C_1v62 | met |
-| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 71.7 deg | 70.6 deg at ss_n40C_1v62 | met |
-| vswh_regulator_stability, vswl_regulator_stability | bias.vswh_loop_pm_deg, bias.vswl_loop_pm_deg | at least 60 deg | | | not built |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.076 LSB (2 samples) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.076 LSB | 0.111 LSB at ff_85C_1v98 | met |
-| wakeup | dac.wakeup_us | at most 3 us | 2.00 us | 2.00 us at tt and ff | met |
-| settle | settle.time_ns | at most 8 ns | 8.89 ns | 9.5 ns at ss_n40C_1v62 (not settled within the period) | open |
-| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | 0.048 uA (not a row corner) | 0.195 uA at ff_85C_1v98 | met |
-| power | dac.power_mw | at most 3.6 mW at tt | 1.69 mW (2 samples) | | met |
+| cal_error | cal.error_lsb | at most 0.25 LSB | 0.062 LSB (8 samples, extracted) | 0.150 LSB at ff_85C_1v98 (extracted) | met |
+| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0045 LSB at ff_85C_1v98 | met |
+| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.3 deg | 81.1 deg at ss_n40C_1v62 | met |
+| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 69.6 deg | 65.0 deg at ss_n40C_1v62 | met |
+| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 72.1 deg | 71.3 deg at ss_n40C_1v62 | met |
+| vswh_regulator_stability | bias.vswh_loop_pm_deg | at least 60 deg | 68.6 deg | 64.5 deg at ff_85C_1v98 | met |
+| vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 78.8 deg | 74.3 deg at ss_n40C_1v62 | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.153 LSB (2 samples, extracted) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.153 LSB | 0.153 LSB at tt_27C_1v80 (extracted) | met |
+| wakeup | dac.wakeup_us | at most 3 us | 1.60 us | 2.08 us at ff_85C_1v98 (extracted) | met |
+| settle | settle.time_ns | at most 8 ns | 5.37 ns (extracted) | 5.82 ns at ss_n40C_1v62 (extracted) | met |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.203 uA at ff_85C_1v98 (extracted) | met |
+| power | dac.power_mw | at most 3.6 mW at tt | 1.82 mW (2 samples, extracted) | | met |
 | model_agreement, inl, dnl, sfdr | model bench | | | | not built |
 | sequencer rows | seq benches and flow | | | | not built |
+| trim_share (msb_array's own) | trim.trim_share_pct | at most 50 % | 1.2 % (extracted) | 25.3 % at ff_85C_1v98 (extracted) | met |
 
-The figures come from `signoff run signoff/rinsetrim.toml` in `.ci/run` on a clean clone, which ended SIGNOFF
-OPEN (the schematic, with the locked limits and fixed seeds). The two tt figures marked as not a row corner
-come from `signoff sim` of the cell and pd benches at tt_27C_1v80 on the same cells. The whole-converter
-figures (function, wakeup, power) each come from one mismatch sample per run of the dac bench, with the logic
-running in Icarus. wakeup_us is the time from EN to the first clock after which every end-of-period sample at
-code 255 stays within 0.5 LSB of the level averaged over the last 25 clocks of the hold, which run from 3.02 us
-to 3.26 us after EN, past the 3 us limit. The bench fails if the output still moves in that slot. READY itself
-rises 2.55 us after EN. The step settling is taken within the period of the step, from the falling clock edge,
-with the cells at their preset currents, and a side still outside the band at the end of the period counts the
-whole period. power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the
-logic's power from OpenSTA on the synthesised netlist (0.20 mW of the 1.69 mW).
+Figures that no locked row judges, from the same runs:
+
+| Figure | Bound | At tt | Worst | Status |
+|---|---|---|---|---|
+| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1 (design review R10) | 1.82 | 1.82 at tt_27C_1v80 | open |
+| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.34 LSB | -0.51 LSB at ss_n40C_1v62 | met |
+| dac.cells_sampled_in_wake | 16 | 16 | 16 at every corner | met |
+| bias.vswl_wake_ns, VSWL within 10 mV after PD falls | within the 600 ns of BIAS | 363 ns | 901 ns at ss_n40C_1v62 | open |
+| wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 1.70 us, READY fell | met |
+
+The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
+`.ci/run` on a clean clone (locked limits, fixed seeds), which ended SIGNOFF OPEN and SIGNOFF PASS. Every block is simulated from its schematic except
+msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
+function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
+one mismatch sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to
+the first clock after which every end-of-period sample at code 255 stays within 0.5 LSB of the final level,
+which is averaged over 25 clocks at code 255 after the MSB steps and the random codes (4.08 to 4.32 us after
+EN). The hold at code 255 runs to 3.06 us after EN, past the 3 us limit, and an output still outside the band
+at its end counts as woken only at the final clocks. The bench fails if the output still moves in those
+clocks, if the final full-scale current lies more than 1 LSB from 15 times the CAL bus current plus the LSB
+segment's current (anchor_lsb), or if fewer than 16 cells were sampled during WAKE. READY rises 2.55 us after
+EN. The step settling is taken within the period of the step, from the falling clock edge, with the cells at
+their preset currents, and a side still outside the band at the end of the period counts the whole period.
+power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the logic's power from
+OpenSTA on the synthesised netlist.
+
+![Wake-up and code steps](doc/dac_tt.png)
+
+The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic with msb_array extracted): the
+output at code 255 from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.65 us,
+then the MSB-transition steps, the 32 pseudo-random codes and the final clocks at code 255.
+
+The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
+not met, and every part not built yet, is listed with its reason in signoff/pending.
 
 ## Layout
 
@@ -75,15 +100,6 @@ layout.
 ![msb_array layout](doc/msb_array_layout.png)
 
 The plot is written by layout/render.py from the GDS (`make doc/msb_array_layout.png`).
-
-![Wake-up and code steps](doc/dac_tt.png)
-
-The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic): the output at code 255
-from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.65 us, then the
-MSB-transition steps and the 32 pseudo-random codes.
-
-The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
-not met, and every part not built yet, is listed with its reason in signoff/pending.
 
 ## Pins
 
@@ -157,24 +173,26 @@ output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in
 
 ## Bench CPU time
 
-Measured in the clean-clone run above on this machine (8 cores of a 2.0 GHz Xeon under KVM), one ngspice
-thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time, printed by the
-bench as ngspice_cpu_min. The others are the wall time of each run, which overstates CPU time while more runs
-than cores are waiting.
+Measured in the clean-clone run of `.ci/run` on this machine (8 cores of a 2.0 GHz Xeon under KVM), one
+ngspice thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time, printed
+by the bench as ngspice_cpu_min. The others are the wall time of each run, which overstates CPU time while more
+runs than cores are waiting.
 
 | Bench | Runs in CI | Minutes each | Holds |
 |---|---|---|---|
-| cell | 1 | 0.3 | msb_cell, bias_gen, cal_ref, unit_driver |
+| cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| bias | 3 | 0.4 | bias_gen, cal_ref |
-| cal | 24 | 1.6 to 1.8 | msb_array, bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 7.4 to 9.1 | rinsetrim_core, logic in Icarus |
-| pd | 1 | 1.3 | rinsetrim_core, logic as sky130_fd_sc_hd cells |
-| dac | 6 | 28.3 to 31.6 (CPU) | rinsetrim_core, logic in Icarus |
+| bias | 3 | 0.4 to 0.5 | bias_gen, cal_ref |
+| cal | 24 | 1.9 to 2.7 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 8.3 to 9.4 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| pd | 1 | 1.2 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
+| dac | 6 | 13.3 to 14.7 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
 
-The whole of `.ci/run` took 247 CPU-minutes and 38 minutes on 8 cores. One dac run is more than three times its
-budget of 8 CPU-minutes, and the total is over the budget of 170 CPU-minutes and the 120 that a machine of 2
-cores allows. The core has about 1050 transistors, half of them in the 20 drivers, and with ngspice's trtol at
-1 every clock costs about 3 CPU-seconds here. The design note on the whole-converter bench run time gives the
-trials, including `.options xtrtol=7`, which takes a third off a run but is not used because it left unit
-drivers stuck after code changes at ss_n40C_1v62.
+The whole of `.ci/run` took 157 CPU-minutes and 26 minutes on 8 cores. That meets 30 minutes on 8 cores but
+not 120 CPU-minutes, and it is at least 79 minutes on a machine of 2 cores. One dac run takes 13 to 15
+CPU-minutes against its budget of 8, and the six dac runs are 84 CPU-minutes of the total. ngspice's XSPICE
+devices cut trtol to 1, and the dac bench sets xtrtol = 7, checked against trtol 1 on the same mismatch
+samples. Each clock still costs about 1.6 CPU-seconds here, nearly all of it in the time points after the two
+clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter bench run
+time gives every trial.
