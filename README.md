@@ -60,7 +60,8 @@ Figures that no locked row judges, from the same runs:
 | wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 1.70 us, READY fell | met |
 
 The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
-`.ci/run` on a clean clone (locked limits, fixed seeds), which ended SIGNOFF OPEN and SIGNOFF PASS. Every block is simulated from its schematic except
+`.ci/run` on a clean clone (locked limits, fixed seeds), which ended SIGNOFF OPEN for rinsetrim and SIGNOFF PASS for
+msb_array. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
 function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
 one mismatch sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to
@@ -167,6 +168,8 @@ list.
 | `make` | compiles the logic for d_cosim and synthesises it, printing its flip-flop and cell counts, draws msb_array and extracts it |
 | `make sim` | runs the whole-converter bench at tt and writes doc/dac_tt.png |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the short benches at the six crossing corners of flow/crossings.toml, outside CI (doc/crossings.rst) |
+| `make review-r4` | the whole converter with EN low for 50 ns and CLK stopped, at ss_n40C_1v62, outside CI |
 
 The logic enters ngspice through d_cosim with its outputs split into two vectors of 27 bits. A single 54-bit
 output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in the Verilator shim.
@@ -183,15 +186,15 @@ runs than cores are waiting.
 | cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
 | bias | 3 | 0.4 to 0.5 | bias_gen, cal_ref |
-| cal | 24 | 1.9 to 2.7 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 8.3 to 9.4 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| cal | 24 | 1.7 to 2.0 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 7.7 to 7.8 | rinsetrim_core (msb_array extracted), logic in Icarus |
 | pd | 1 | 1.2 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
-| dac | 6 | 13.3 to 14.7 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| dac | 6 | 12.8 to 14.0 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
 | msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
 
-The whole of `.ci/run` took 157 CPU-minutes and 26 minutes on 8 cores. That meets 30 minutes on 8 cores but
-not 120 CPU-minutes, and it is at least 79 minutes on a machine of 2 cores. One dac run takes 13 to 15
-CPU-minutes against its budget of 8, and the six dac runs are 84 CPU-minutes of the total. ngspice's XSPICE
+The whole of `.ci/run` took 154 CPU-minutes and 23 minutes on 8 cores. That meets 30 minutes on 8 cores but
+not 120 CPU-minutes, and it is at least 77 minutes on a machine of 2 cores. One dac run takes 13 to 14
+CPU-minutes against its budget of 8, and the six dac runs are 80 CPU-minutes of the total. ngspice's XSPICE
 devices cut trtol to 1, and the dac bench sets xtrtol = 7, checked against trtol 1 on the same mismatch
 samples. Each clock still costs about 1.6 CPU-seconds here, nearly all of it in the time points after the two
 clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter bench run
