@@ -68,9 +68,10 @@ def main():
     time, vectors = waveform.read_wrdata(folder / "glitch.wrdata", SAVED)
     output, ready = vectors["outn_minus_outp"], vectors["ready"] > dvdd / 2
 
-    # READY must fall with EN and rise again only after a whole wake-up
+    # READY must be high before EN falls, fall with EN, and rise again only after a whole wake-up
+    before = (time > EN_FALL - 20e-9) & (time < EN_FALL)
     during = (time > EN_FALL) & (time < en_rise + 100e-9)
-    ready_fell = int(not ready[during].all())
+    ready_fell = int(ready[before].all() and not ready[during].all())
     again = np.flatnonzero(ready & (time > en_rise))
     if again.size == 0:
         raise SystemExit("enable_glitch: READY never rose again")
