@@ -61,7 +61,7 @@ Findings of the plan review
      - medium
      - Budget every run within 170 CPU-minutes.
      - CPU time of each bench, recorded in the README.
-     - open: one whole-converter run takes 13 to 14 CPU-minutes here against 8, and the whole of CI 154
+     - open: one whole-converter run takes 14 to 15.5 CPU-minutes here against 8, and the whole of CI 157
        against 170 (met) and the later 120 (design note on the whole-converter bench run time)
    * - R7
      - A combinational SMP decode could glitch at a slot boundary and move a held gate.

@@ -154,8 +154,8 @@ transistors; and gear, which was slower.
 Where the budget stands
 -----------------------
 
-In the clean-clone sign-off run with the extracted msb_array and the 60-clock BIAS, the six dac runs took 12.8
-to 14.0 CPU-minutes each, 80 in all, against the budget of 8, and the whole of .ci/run 154 CPU-minutes and 23
+In the clean-clone sign-off run with the extracted msb_array and the 60-clock BIAS, the six dac runs took 13.8
+to 15.5 CPU-minutes each, 86 in all, against the budget of 8, and the whole of .ci/run 157 CPU-minutes and 24
 minutes on 8 cores. Each clock costs about 1.6 CPU-seconds, nearly all of it in the time points that follow
 the two clock edges, where the 20 drivers, the clock buffer and the bridges switch, and the 335 clocks that
 the wake-up figure needs cost about 9 minutes alone. On the faster kind of machine that the project has also

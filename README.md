@@ -186,15 +186,15 @@ runs than cores are waiting.
 | cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
 | bias | 3 | 0.4 to 0.5 | bias_gen, cal_ref |
-| cal | 24 | 1.7 to 2.0 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 7.7 to 7.8 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| cal | 24 | 1.4 to 1.7 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 8.4 to 9.1 | rinsetrim_core (msb_array extracted), logic in Icarus |
 | pd | 1 | 1.2 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
-| dac | 6 | 12.8 to 14.0 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| dac | 6 | 13.8 to 15.5 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
 | msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
 
-The whole of `.ci/run` took 154 CPU-minutes and 23 minutes on 8 cores. That meets 30 minutes on 8 cores but
-not 120 CPU-minutes, and it is at least 77 minutes on a machine of 2 cores. One dac run takes 13 to 14
-CPU-minutes against its budget of 8, and the six dac runs are 80 CPU-minutes of the total. ngspice's XSPICE
+The whole of `.ci/run` took 157 CPU-minutes and 24 minutes on 8 cores. That meets 30 minutes on 8 cores but
+not 120 CPU-minutes, and it is at least 79 minutes on a machine of 2 cores. One dac run takes 14 to 15.5
+CPU-minutes against its budget of 8, and the six dac runs are 86 CPU-minutes of the total. ngspice's XSPICE
 devices cut trtol to 1, and the dac bench sets xtrtol = 7, checked against trtol 1 on the same mismatch
 samples. Each clock still costs about 1.6 CPU-seconds here, nearly all of it in the time points after the two
 clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter bench run
