@@ -25,6 +25,49 @@ rrange1 rangepin range1 1k
 * code 255 registered at 860 ns, code 0 at 980 ns
 vcode dcode 0 pwl(0 0 852.95n 0 853.05n {dvdd} 972.95n {dvdd} 973.05n 0)
 
+* time points every 0.1 ns through both steps and a longer maximum step elsewhere, because a
+* 0.1 ns maximum step over the whole run costs two and a half times as much
+vgrid grid 0 pwl(0 0
++ 860.0n 0 860.1n 1m 860.2n 0 860.3n 1m 860.4n 0 860.5n 1m 860.6n 0 860.7n 1m
++ 860.8n 0 860.9n 1m 861.0n 0 861.1n 1m 861.2n 0 861.3n 1m 861.4n 0 861.5n 1m
++ 861.6n 0 861.7n 1m 861.8n 0 861.9n 1m 862.0n 0 862.1n 1m 862.2n 0 862.3n 1m
++ 862.4n 0 862.5n 1m 862.6n 0 862.7n 1m 862.8n 0 862.9n 1m 863.0n 0 863.1n 1m
++ 863.2n 0 863.3n 1m 863.4n 0 863.5n 1m 863.6n 0 863.7n 1m 863.8n 0 863.9n 1m
++ 864.0n 0 864.1n 1m 864.2n 0 864.3n 1m 864.4n 0 864.5n 1m 864.6n 0 864.7n 1m
++ 864.8n 0 864.9n 1m 865.0n 0 865.1n 1m 865.2n 0 865.3n 1m 865.4n 0 865.5n 1m
++ 865.6n 0 865.7n 1m 865.8n 0 865.9n 1m 866.0n 0 866.1n 1m 866.2n 0 866.3n 1m
++ 866.4n 0 866.5n 1m 866.6n 0 866.7n 1m 866.8n 0 866.9n 1m 867.0n 0 867.1n 1m
++ 867.2n 0 867.3n 1m 867.4n 0 867.5n 1m 867.6n 0 867.7n 1m 867.8n 0 867.9n 1m
++ 868.0n 0 868.1n 1m 868.2n 0 868.3n 1m 868.4n 0 868.5n 1m 868.6n 0 868.7n 1m
++ 868.8n 0 868.9n 1m 869.0n 0 869.1n 1m 869.2n 0 869.3n 1m 869.4n 0 869.5n 1m
++ 869.6n 0 869.7n 1m 869.8n 0 869.9n 1m 870.0n 0 870.1n 1m 870.2n 0 870.3n 1m
++ 870.4n 0 870.5n 1m 870.6n 0 870.7n 1m 870.8n 0 870.9n 1m 871.0n 0 871.1n 1m
++ 871.2n 0 871.3n 1m 871.4n 0 871.5n 1m 871.6n 0 871.7n 1m 871.8n 0 871.9n 1m
++ 872.0n 0 872.1n 1m 872.2n 0 872.3n 1m 872.4n 0 872.5n 1m 872.6n 0 872.7n 1m
++ 872.8n 0 872.9n 1m 873.0n 0 873.1n 1m 873.2n 0 873.3n 1m 873.4n 0 873.5n 1m
++ 873.6n 0 873.7n 1m 873.8n 0 873.9n 1m 874.0n 0 874.1n 1m 874.2n 0 874.3n 1m
++ 874.4n 0 874.5n 1m 874.6n 0 874.7n 1m 874.8n 0 874.9n 1m 875.0n 0 980.0n 0
++ 980.1n 1m 980.2n 0 980.3n 1m 980.4n 0 980.5n 1m 980.6n 0 980.7n 1m 980.8n 0
++ 980.9n 1m 981.0n 0 981.1n 1m 981.2n 0 981.3n 1m 981.4n 0 981.5n 1m 981.6n 0
++ 981.7n 1m 981.8n 0 981.9n 1m 982.0n 0 982.1n 1m 982.2n 0 982.3n 1m 982.4n 0
++ 982.5n 1m 982.6n 0 982.7n 1m 982.8n 0 982.9n 1m 983.0n 0 983.1n 1m 983.2n 0
++ 983.3n 1m 983.4n 0 983.5n 1m 983.6n 0 983.7n 1m 983.8n 0 983.9n 1m 984.0n 0
++ 984.1n 1m 984.2n 0 984.3n 1m 984.4n 0 984.5n 1m 984.6n 0 984.7n 1m 984.8n 0
++ 984.9n 1m 985.0n 0 985.1n 1m 985.2n 0 985.3n 1m 985.4n 0 985.5n 1m 985.6n 0
++ 985.7n 1m 985.8n 0 985.9n 1m 986.0n 0 986.1n 1m 986.2n 0 986.3n 1m 986.4n 0
++ 986.5n 1m 986.6n 0 986.7n 1m 986.8n 0 986.9n 1m 987.0n 0 987.1n 1m 987.2n 0
++ 987.3n 1m 987.4n 0 987.5n 1m 987.6n 0 987.7n 1m 987.8n 0 987.9n 1m 988.0n 0
++ 988.1n 1m 988.2n 0 988.3n 1m 988.4n 0 988.5n 1m 988.6n 0 988.7n 1m 988.8n 0
++ 988.9n 1m 989.0n 0 989.1n 1m 989.2n 0 989.3n 1m 989.4n 0 989.5n 1m 989.6n 0
++ 989.7n 1m 989.8n 0 989.9n 1m 990.0n 0 990.1n 1m 990.2n 0 990.3n 1m 990.4n 0
++ 990.5n 1m 990.6n 0 990.7n 1m 990.8n 0 990.9n 1m 991.0n 0 991.1n 1m 991.2n 0
++ 991.3n 1m 991.4n 0 991.5n 1m 991.6n 0 991.7n 1m 991.8n 0 991.9n 1m 992.0n 0
++ 992.1n 1m 992.2n 0 992.3n 1m 992.4n 0 992.5n 1m 992.6n 0 992.7n 1m 992.8n 0
++ 992.9n 1m 993.0n 0 993.1n 1m 993.2n 0 993.3n 1m 993.4n 0 993.5n 1m 993.6n 0
++ 993.7n 1m 993.8n 0 993.9n 1m 994.0n 0 994.1n 1m 994.2n 0 994.3n 1m 994.4n 0
++ 994.5n 1m 994.6n 0 994.7n 1m 994.8n 0 994.9n 1m 995.0n 0)
+rgrid grid 0 1k
+
 * logic in Icarus, behind bridges with 100 ps edges and 1 kOhm outputs
 .model tologic adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
 .model fromlogic dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
@@ -108,10 +151,11 @@ cvddl vddl 0 2p
 ctilep ioutp 0 0.5p
 ctilen ioutn 0 0.5p
 
-.options klu
+* ngspice cuts trtol to 1 for the XSPICE devices; xtrtol keeps the default of 7
+.options klu xtrtol=7
 .control
 save v(ioutp) v(ioutn)
-tran 0.1n 1090n 0 0.1n
+tran 0.1n 1090n 0 2.5n
 
 * levels at the end of each hold, just ahead of the falling edge
 meas tran vp_high find v(ioutp) at=964.5n

@@ -151,6 +151,29 @@ the smooth clock, which let wrong codes through on the rising edge at tt, half a
 1e-13, which moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the
 transistors; and gear, which was slower.
 
+Settle testbench
+----------------
+
+The settle testbench has the same logic in Icarus, so ngspice had cut its trtol to 1 as well, and it ran
+1090 ns with a maximum step of 0.1 ns, although only the two periods after the steps are measured. It now
+sets xtrtol = 7 and a maximum step of 2.5 ns, and a PWL source with a corner every 0.1 ns from 860 to 875 ns
+and from 980 to 995 ns keeps the time points of those windows on the old spacing. Both decks below are
+`signoff sim` of the settle testbench with msb_array extracted, and the CPU time is ngspice's own, from the
+same deck run by hand with signoff's start-up file.
+
+=================  ==================================  ==================================  =========  =========
+Corner             time_ns, old deck (by side)          time_ns, new deck (by side)         CPU, old   CPU, new
+=================  ==================================  ==================================  =========  =========
+tt_27C_1v80        5.371 (5.357, 4.878, 5.035, 5.371)   5.372 (5.356, 4.900, 5.048, 5.372)  646 s      254 s
+ss_n40C_1v62       5.823 (5.592, 5.592, 5.723, 5.823)   5.807 (5.616, 5.637, 5.762, 5.807)  not timed  304 s
+ff_85C_1v98        5.319 (5.319, 4.305, 4.454, 5.268)   5.312 (5.313, 4.339, 4.440, 5.248)  not timed  not timed
+=================  ==================================  ==================================  =========  =========
+
+The sides are listed as IOUTP rising, IOUTN rising, IOUTP falling and IOUTN falling. No side moved by more
+than 0.05 ns, and at tt the run costs 40 % of the old one. A grid made of a PULSE source with a count of
+pulses gave no breakpoints here (4940 time points against 6200), and its figures moved by up to 1.5 ns, so
+the PWL source stays.
+
 Where the budget stands
 -----------------------
 
