@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rinsetrim import linearity, waveform  # noqa: E402
+from rinsetrim import linearity, model, waveform  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
@@ -27,7 +27,8 @@ SEED = 11
 
 ANCHOR_LIMIT_LSB = 1.0
 
-SAVED = ["outn_minus_outp", "ready", "iavdd", "idvdd", "iload", "iref_bus", "ilsb"] + [f"smp{j}" for j in range(16)]
+SAVED = (["outn_minus_outp", "ready", "iavdd", "idvdd", "iload", "iref_bus", "ilsb"] + [f"ilsb{bit}" for bit in range(4)]
+         + [f"smp{j}" for j in range(16)])
 
 # probes in blocks that are never drawn, so their names hold on an extracted msb_array
 LOAD_RESISTORS = {"p": ["xrp1", "xrp2"], "n": ["xrn1", "xrn2"]}
@@ -143,6 +144,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         + " - " + " - ".join(f"@r.xcore.xload.{name}.rbody[i]" for name in LOAD_RESISTORS["n"]),
         f"let iref_bus = {REFERENCE_OUTPUT}",
         "let ilsb = " + " + ".join(LSB_SWITCHES),
+    ] + [f"let ilsb{bit} = {LSB_SWITCHES[bit]} + {LSB_SWITCHES[4 + bit]}" for bit in range(4)] + [
         "set wr_singlescale=false",
         f"wrdata {wrdata} {' '.join(name if not name.startswith('smp') else f'v({name})' for name in SAVED)}",
         ".endc",
@@ -209,6 +211,12 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
     expected = 15 * abs(average(time, vectors["iref_bus"], last)) + abs(average(time, vectors["ilsb"], last))
     anchor_lsb = (full_scale - expected) / (full_scale / 255)
 
+    # the model's prediction from this sample's own blocks: every line at the CAL bus reference
+    # and the lsb bits as they stand, both from the same final clocks
+    reference = abs(average(time, vectors["iref_bus"], last))
+    bits = [abs(average(time, vectors[f"ilsb{bit}"], last)) for bit in range(4)]
+    model_inl = model.msb_transition_inl(np.full(model.CELLS, reference), bits, 0)
+
     # cells whose SMP was high for at least one clock between EN and READY
     sampled = 0
     before_ready = (time >= EN_RISE) & (time <= ready_time)
@@ -231,6 +239,8 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
         "cells_sampled_in_wake": sampled,
         "ready_us": (ready_time - EN_RISE) * 1e6,
         "msb_inl_lsb": msb_inl,
+        "model_msb_inl_lsb": model_inl,
+        "agree_lsb": abs(model_inl - msb_inl),
         "final_fs_v": final,
         "lsb_mv": lsb_volts * 1e3,
         "analog_avdd_mw": avdd_power * 1e3,

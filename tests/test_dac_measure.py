@@ -27,6 +27,8 @@ def synthetic_run(wake_settled, unit_error_code=None):
     ready = np.where(time > ready_time, 1.8, 0.0)
     vectors = {"outn_minus_outp": output, "ready": ready, "iavdd": np.full_like(time, 1e-3), "idvdd": np.full_like(time, 2e-4),
                "iload": output / 1e3, "iref_bus": np.full_like(time, -16 * lsb / 1e3), "ilsb": np.full_like(time, 15 * lsb / 1e3)}
+    for bit in range(4):
+        vectors[f"ilsb{bit}"] = np.full_like(time, 2 ** bit * lsb / 1e3)
     # each cell sampled once in its WAKE slot of 12 clocks, from clock 1 to clock 10
     for cell in range(16):
         start = dac.EN_RISE + (63 + 12 * cell + 1) * dac.PERIOD
@@ -110,3 +112,22 @@ def test_wake_overshoot_is_reported():
     vectors["outn_minus_outp"][bump] = 1.7 * 255 * 2e-3
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
     assert figures["wake_peak_ratio"] == pytest.approx(1.7, rel=1e-9)
+
+
+def test_model_of_ideal_blocks_against_a_step_error():
+    figures, _ = dac.measure(*synthetic_run(2.0e-6, unit_error_code=128), 1.8, 1.8)
+    assert figures["model_msb_inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["agree_lsb"] == pytest.approx(figures["msb_inl_lsb"], rel=1e-9)
+
+
+def test_model_follows_a_heavy_bit_3():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    # bit 3 one LSB heavy: code 16 k - 1 carries 1 LSB more against a line of 16
+    vectors["ilsb3"] = vectors["ilsb3"] * 9 / 8
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    full_scale = 15 * 16 + 16
+    lsb = full_scale / 255
+    expected = max(abs(16 * k - 1 + 1 - (16 * k - 1) * lsb) / lsb for k in range(1, 16))
+    expected = max(expected, max(abs(16 * k - 16 * k * lsb) / lsb for k in range(1, 16)))
+    assert figures["model_msb_inl_lsb"] == pytest.approx(expected, rel=1e-9)
+    assert figures["agree_lsb"] == pytest.approx(expected, rel=1e-6)
