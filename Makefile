@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings review-r4 setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings ranges review-r4 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -50,6 +50,10 @@ crossings: layout
 				--out build/crossings/$$bench-$$corner || status=1; \
 		done; \
 	done; exit $$status
+
+# once, outside CI: the whole converter at RANGE 0, 1 and 2 at tt, for the datasheet
+ranges: all
+	signoff sim signoff/rinsetrim.toml dac --corner tt_27C_1v80 --samples 0 --at range=0,1,2 -j 3 --out build/ranges
 
 # once, outside CI: EN low for 50 ns with CLK stopped, at the slow corner
 review-r4: all

@@ -77,7 +77,7 @@ def digital_pwl(bits, change_offset, vdd):
     return " ".join(f"{picoseconds(time)} {level * vdd:g}" for time, level in points)
 
 
-def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
+def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
     lines = [
         "* rinsetrim-dac whole-converter bench",
         f'.include "{header}"',
@@ -95,9 +95,10 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist):
         "rclk clkpin clk 100",
         f"ven enpin 0 pwl(0 0 {picoseconds(EN_RISE - 50e-12)} 0 {picoseconds(EN_RISE + 50e-12)} {dvdd})",
         "ren enpin en 1k",
-        f"vrange rangepin 0 {dvdd}",
-        "rrange0 rangepin range0 1k",
-        "rrange1 rangepin range1 1k",
+        f"vrange0 rangepin0 0 {dvdd if range_code & 1 else 0}",
+        "rrange0 rangepin0 range0 1k",
+        f"vrange1 rangepin1 0 {dvdd if range_code & 2 else 0}",
+        "rrange1 rangepin1 range1 1k",
     ]
     for bit in range(8):
         bits = [(int(code) >> bit) & 1 for code in codes]
@@ -295,9 +296,19 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(image)
 
+    # the rows are at RANGE 3; the other ranges are run for the datasheet
+    given = os.environ.get("SIGNOFF_RANGE", "3")
+    try:
+        range_code = float(given)
+    except ValueError:
+        raise SystemExit(f"dac: RANGE {given!r} is not a number") from None
+    if range_code not in (0, 1, 2, 3):
+        raise SystemExit(f"dac: RANGE {given!r} is not 0 to 3")
+
     codes, hold_clocks, steps, random_start, final_start = schedule()
     stop = FIRST_EDGE + len(codes) * PERIOD
-    (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                        int(range_code)))
     run = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
@@ -312,6 +323,7 @@ def main():
                                          f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{lib}.lib")
     figures["power_mw"] = figures["analog_avdd_mw"] + figures["analog_dvdd_mw"] + figures["logic_mw"]
     figures["ngspice_cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["range"] = int(range_code)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
