@@ -63,7 +63,8 @@ vclk clki 0 pwl(0 0
 rclk clki clk 1k
 
 * logic outputs, 1 kohm each
-vpre prei 0 pwl(0 0 5n 0 {5n+tr} {dvdd} {twake} {dvdd} {twake+tr} 0)
+* PRE falls with SMP, one clock after the drivers have put cell 0 on the bus
+vpre prei 0 pwl(0 0 5n 0 {5n+tr} {dvdd} {twake+tck} {dvdd} {twake+tck+tr} 0)
 rpre prei pre 1k
 
 * one slot per cell, DAT all low
@@ -217,9 +218,15 @@ cwvbc vbc 0 80f
 * klu takes about a third off the run time at this size
 .options klu
 .control
-save vop#branch vcalm#branch
+save vop#branch vcalm#branch xarray.xc0_hold
 let tend = tmeas + 17*tstep
 tran 0.1n $&tend 0 5n
+
+* level that the first calibration starts from: the highest on the hold node of cell 0 in the
+* first clock of its sample window, where charge from the CAL bus shows
+let t1 = twake + tck
+let t2 = t1 + tck
+meas tran hold0_at_smp_v max v(xarray.xc0_hold) from=$&t1 to=$&t2
 
 * reference in each slot
 * the reading of the last slot is the reference, because the bias lines may still move early
@@ -263,6 +270,6 @@ if err_max_lsb > error_lsb
   let error_lsb = err_max_lsb
 end
 let iref_ua = iref*1e6
-print error_lsb err_min_lsb err_max_lsb iref_ua ref_drift_lsb
+print error_lsb err_min_lsb err_max_lsb iref_ua ref_drift_lsb hold0_at_smp_v
 .endc
 .end

@@ -1,24 +1,19 @@
 `timescale 1ns / 1ps
 
-module rinsetrim_decode
-    import rinsetrim_pkg::*;
-(
+module rinsetrim_decode (
     input  logic [7:0]  code,
     input  logic [3:0]  cal_cell,
-    input  logic [1:0]  state,
+    input  logic        calibrating,
     input  logic        sample,
     output logic [15:0] dat,
     output logic [15:0] cal,
     output logic [15:0] smp,
-    output logic [3:0]  lsb,
-    output logic        pre,
-    output logic        ready
+    output logic [3:0]  lsb
 );
 
     logic [15:0] thermometer;
     logic [15:0] rotated [5];
     logic [3:0]  cell_low, cell_high, sample_high;
-    logic        calibrating;
 
     // line k + 1 is on for k below the MSB nibble; line 16 is never on
     always_comb begin
@@ -36,7 +31,6 @@ module rinsetrim_decode
     assign dat = rotated[4];
 
     // one-hot CAL and SMP from a shared predecode
-    assign calibrating = (state == WAKE) || (state == RUN);
     for (genvar k = 0; k < 4; k++) begin : predecode
         assign cell_low[k]    = (cal_cell[1:0] == 2'(k));
         assign cell_high[k]   = (cal_cell[3:2] == 2'(k)) && calibrating;
@@ -47,8 +41,6 @@ module rinsetrim_decode
         assign smp[j] = cell_low[j % 4] && sample_high[j / 4];
     end
 
-    assign lsb   = code[3:0];
-    assign pre   = (state == OFF) || (state == BIAS);
-    assign ready = (state == RUN);
+    assign lsb = code[3:0];
 
 endmodule

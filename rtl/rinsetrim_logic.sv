@@ -17,7 +17,7 @@ module rinsetrim_logic (
     logic [1:0] range_now;
     logic [7:0] code;
     logic [3:0] cal_cell;
-    logic [1:0] state;
+    logic       calibrating;
     logic       sample;
 
     rinsetrim_reset_sync reset_stage (
@@ -36,26 +36,26 @@ module rinsetrim_logic (
     );
 
     rinsetrim_sequencer sequencer (
-        .clk       (clk),
-        .resetn    (resetn),
-        .run       (reset_sync),
-        .range_now (range_now),
-        .cal_cell      (cal_cell),
-        .state     (state),
-        .sample    (sample)
+        .clk         (clk),
+        .resetn      (resetn),
+        .run         (reset_sync),
+        .range_now   (range_now),
+        .cal_cell    (cal_cell),
+        .calibrating (calibrating),
+        .sample      (sample),
+        .pre         (pre),
+        .ready       (ready)
     );
 
     rinsetrim_decode decode (
-        .code   (code),
-        .cal_cell   (cal_cell),
-        .state  (state),
-        .sample (sample),
-        .dat    (dat),
-        .cal    (cal),
-        .smp    (smp),
-        .lsb    (lsb),
-        .pre    (pre),
-        .ready  (ready)
+        .code        (code),
+        .cal_cell    (cal_cell),
+        .calibrating (calibrating),
+        .sample      (sample),
+        .dat         (dat),
+        .cal         (cal),
+        .smp         (smp),
+        .lsb         (lsb)
     );
 
 endmodule

@@ -2,11 +2,12 @@
 
 package rinsetrim_pkg;
 
+    // OFF is the reset synchroniser holding the sequencer. Bit 0 is set while calibrating and bit 1
+    // only in RUN, so READY is a flip-flop output and cannot pulse on a change of state.
     typedef enum logic [1:0] {
-        OFF  = 2'd0,
-        BIAS = 2'd1,
-        WAKE = 2'd2,
-        RUN  = 2'd3
+        BIAS = 2'b00,
+        WAKE = 2'b01,
+        RUN  = 2'b11
     } state_t;
 
     localparam int BIAS_CLOCKS = 60;

@@ -8,17 +8,19 @@ module rinsetrim_sequencer
     input  logic       run,
     input  logic [1:0] range_now,
     output logic [3:0] cal_cell,
-    output logic [1:0] state,
-    output logic       sample
+    output logic       calibrating,
+    output logic       sample,
+    output logic       pre,
+    output logic       ready
 );
 
+    state_t     state, state_next;
     logic [5:0] count;
     logic [1:0] range_used;
     logic [5:0] wake_last;
     logic       slot_end;
     logic       sample_end;
     logic       restart;
-    logic [1:0] state_next;
 
     assign wake_last = wake_clocks(range_used) - 6'd1;
 
@@ -26,8 +28,7 @@ module rinsetrim_sequencer
         case (state)
             BIAS:    slot_end = (count == 6'(BIAS_CLOCKS - 1));
             WAKE:    slot_end = (count == wake_last);
-            RUN:     slot_end = (count == 6'(RUN_CLOCKS - 1));
-            default: slot_end = 1'b0;
+            default: slot_end = (count == 6'(RUN_CLOCKS - 1));
         endcase
     end
 
@@ -35,36 +36,43 @@ module rinsetrim_sequencer
     assign sample_end = (state == WAKE) ? (count == wake_last - 6'd1) : (count == 6'(RUN_SAMPLE_LAST));
 
     // a range change reruns the wake-up from BIAS
-    assign restart = (state != OFF) && (range_now != range_used);
+    assign restart = run && (range_now != range_used);
 
     always_comb begin
         state_next = state;
         if (restart) state_next = BIAS;
-        else if (state == OFF && run) state_next = BIAS;
         else if (state == BIAS && slot_end) state_next = WAKE;
         else if (state == WAKE && slot_end && cal_cell == 4'd15) state_next = RUN;
     end
 
+    assign calibrating = state[0];
+    assign ready       = state[1];
+
     always_ff @(posedge clk or negedge resetn) begin
         if (!resetn) begin
-            state      <= OFF;
-            count      <= 6'd0;
+            state      <= BIAS;
+            count      <= '1;
             cal_cell   <= 4'd0;
             range_used <= 2'd3;
             sample     <= 1'b0;
+            pre        <= 1'b1;
         end else begin
             state      <= state_next;
             range_used <= range_now;
 
-            if (restart || state == OFF || slot_end) count <= 6'd0;
-            else count <= count + 6'd1;
+            // all ones until the synchroniser releases, so the wrap to 0 is the step out of OFF
+            if (restart || slot_end) count <= 6'd0;
+            else if (run) count <= count + 6'd1;
 
             if (restart) cal_cell <= 4'd0;
             else if (slot_end && state != BIAS) cal_cell <= cal_cell + 4'd1;
 
             // the window opens one clock after a cell change, so SMP never moves with CAL
             if (restart || slot_end || sample_end) sample <= 1'b0;
-            else if (count == 6'd0 && (state == WAKE || state == RUN)) sample <= 1'b1;
+            else if (count == 6'd0 && calibrating) sample <= 1'b1;
+
+            // the dump stays on through the first WAKE clock, until the drivers have connected cell 0
+            pre <= !(calibrating && state_next != BIAS);
         end
     end
 

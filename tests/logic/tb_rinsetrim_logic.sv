@@ -3,6 +3,7 @@
 module tb_rinsetrim_logic;
 
     localparam real PERIOD = 10.0;
+    localparam real SETTLE = 3.0;
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b1;
@@ -36,9 +37,9 @@ module tb_rinsetrim_logic;
         $display("FAIL %0t: %s", $time, what);
     endtask
 
-    // no unknown output once reset has been asserted
+    // no unknown output once reset has been asserted and the gates have settled
     logic reset_seen = 1'b0;
-    always @(negedge resetn) reset_seen = 1'b1;
+    always @(negedge resetn) reset_seen <= #SETTLE 1'b1;
     always @(dat, cal, smp, lsb, pre, ready, posedge clk) begin
         #0.001;
         if (reset_seen) begin
@@ -51,16 +52,66 @@ module tb_rinsetrim_logic;
     // sample pulses: at least one clock wide, inside CAL, never rising at a cell change
     realtime rise_time [16];
     logic [15:0] smp_last = '0;
+    int      short_cell;
+    realtime short_width;
+    event    short_pulse;
     always @(smp) begin
         for (int j = 0; j < 16; j++) begin
             if (smp[j] === 1'b1 && smp_last[j] !== 1'b1) rise_time[j] = $realtime;
             if (smp[j] !== 1'b1 && smp_last[j] === 1'b1) begin
                 checks++;
-                if ($realtime - rise_time[j] < PERIOD - 0.01)
-                    fail($sformatf("SMP%0d pulse of %0.2f ns", j, $realtime - rise_time[j]));
+                if ($realtime - rise_time[j] < PERIOD - 0.01) begin
+                    short_cell  = j;
+                    short_width = $realtime - rise_time[j];
+                    -> short_pulse;
+                end
             end
         end
         smp_last = smp;
+    end
+
+    // A reset or a range change clears the window and the cell count on one edge, so with gate delays a
+    // cell can see a pulse of some tens of ps. It is accepted only with PRE rising on that edge, which
+    // presets every hold node again.
+    realtime pre_rise = -1e9;
+    always @(posedge pre) pre_rise = $realtime;
+    always @(short_pulse) begin
+        #SETTLE;
+        if (pre !== 1'b1 || $realtime - pre_rise > 2 * SETTLE)
+            fail($sformatf("SMP%0d pulse of %0.2f ns", short_cell, short_width));
+    end
+
+    // READY levels of a clock or more, which only a skew in the gate netlist can break
+    realtime ready_change = 0;
+    logic    ready_last = 1'bx;
+    always @(ready) begin
+        if (ready_last !== 1'bx && ready !== 1'bx) begin
+            checks++;
+            if ($realtime - ready_change < PERIOD - 0.01)
+                fail($sformatf("READY held %b for %0.2f ns", ready_last, $realtime - ready_change));
+        end
+        ready_change = $realtime;
+        ready_last   = ready;
+    end
+
+    // the unit drivers retime CAL on the falling edge of CLK
+    logic [15:0] cal_retimed = '0;
+    always @(negedge clk) cal_retimed <= cal;
+
+    // CAL bus never floating, dump released onto cell 0
+    int releases = 0;
+    always @(pre, cal_retimed) begin
+        if (reset_seen && resetn === 1'b1) begin
+            checks++;
+            if (pre !== 1'b1 && cal_retimed == 16'd0) fail("CAL bus neither dumped nor on a cell");
+        end
+    end
+    always @(negedge pre) begin
+        if (reset_seen) begin
+            releases++;
+            checks++;
+            if (cal_retimed !== 16'd1) fail($sformatf("PRE fell with the drivers at %b", cal_retimed));
+        end
     end
 
     logic [15:0] cal_before;
@@ -161,6 +212,9 @@ module tb_rinsetrim_logic;
         wait (ready === 1'b0);
         expect_wake("wake-up after a change to RANGE 0, from READY falling", 60 + 16 * 14);
         run_codes(16 * 25);
+
+        checks++;
+        if (releases != 4) fail($sformatf("PRE fell %0d times in 4 wake-ups", releases));
 
         $display("%0d checks, %0d errors", checks, errors);
         $display("%0d passed, %0d failed", errors == 0, errors != 0);
