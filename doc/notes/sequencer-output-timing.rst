@@ -29,7 +29,8 @@ ss_n40C_1v62  0.862 and 0.872 V     0.575 and 0.587 V
 ============  ====================  ====================
 
 The loop settles within the window in both cases, so cal_error did not change (0.050 and 0.060 LSB at tt,
-0.042 and 0.045 LSB at ss).
+0.042 and 0.045 LSB at ss). In the dac testbench at tt without mismatch, READY rises 2.548 us after EN and
+msb_inl_lsb is 0.138 LSB with either PRE, while wakeup_us moves from 0.652 to 0.682 us.
 
 Gate netlist with delays
 ------------------------
