@@ -182,19 +182,24 @@ Findings of the review of the first cut
        vswh_regulator_stability row.
      - fixed; the planted fault reads -7.2 degrees at tt (`signoff sim` of the bias bench on a patched copy)
    * - R16
-     - PRE releases the CAL bus dump about 5 ns before GC connects cell 0, so the first calibration starts
+     - PRE released the CAL bus dump about 5 ns before GC connects cell 0, so the first calibration started
        from about 1 V on the hold node.
      - low
-     - Not fixed yet. A PRE registered a clock behind the state holds the dump through the first WAKE clock,
-       but it took the synthesised logic to 251 to 255 cells against its 250.
-     - cal bench: hold node of cell 0 at SMP rising.
-     - open
+     - PRE has a flip-flop of its own and falls one clock into WAKE, on the edge where SMP of cell 0 rises,
+       half a clock after the drivers have connected cell 0 (design note on the sequencer's output timing).
+     - cal bench prints hold0_at_smp_v, the highest level of cell 0's hold node in the first clock of its
+       sample window; the logic testbench checks that the bus is always dumped or on a retimed cell.
+     - fixed; 0.50 to 0.51 V at tt and 0.58 to 0.59 V at ss_n40C_1v62 against 1.01 to 1.02 V and 0.86 to 0.87 V
+       before (`signoff sim` of the cal bench, two samples, extracted msb_array)
    * - R17
-     - READY decodes two state bits that both change from BIAS to WAKE, so a skew can pulse it.
+     - READY decoded two state bits that both changed from BIAS to WAKE, so a skew could pulse it.
      - low
-     - Not fixed yet, for the same cell count as R16.
-     - registered READY; gate-level runs with delays.
-     - open
+     - The state is encoded so that READY is one bit of the state register, a flip-flop output in the
+       synthesised netlist (BIAS 00, WAKE 01, RUN 11, OFF held by the reset synchroniser).
+     - logic testbench on the synthesised netlist with a random delay on every cell output, eight seeds;
+       a test that READY and PRE are flip-flop outputs; gate-level runs of the routed netlist.
+     - fixed; the delayed netlist shows no READY pulse, where the earlier logic pulsed READY for 0.15 and
+       0.04 ns at two of the eight seeds. Runs of the routed netlist with its own delays are not made yet
 
 Records at the slow corner
 --------------------------

@@ -125,10 +125,10 @@ The output changes after the falling edge of CLK that follows the registering ed
 |---|---|---|
 | OFF | while EN is low | bias gates, IREF, hold nodes and driver rails clamped; the logic's rail is off |
 | BIAS | 60 clocks | clamps released, hold nodes preset to VPRE, bias lines and rails settle |
-| WAKE | 16 slots of 12 clocks (13, 14, 14 at RANGE 2, 1, 0) | cells 0 to 15 calibrated in turn, SMP high from clock 1 to the slot's last clock but one |
+| WAKE | 16 slots of 12 clocks (13, 14, 14 at RANGE 2, 1, 0) | cells 0 to 15 calibrated in turn, SMP high from clock 1 to the slot's last clock but one; PRE stays high through the first clock, until the drivers have put cell 0 on the CAL bus |
 | RUN | slots of 25 clocks | READY high, the rotation continues, SMP high from clock 1 to 22 |
 
-EN is synchronised in 3 clocks, so READY rises 255 clocks after EN at RANGE 3 and 287 at RANGE 0.
+EN is synchronised in 3 clocks, so READY rises 255 clocks after EN at RANGE 3 and 287 at RANGE 0. PRE and READY are flip-flop outputs, so neither can pulse when the state changes.
 
 ## Repository
 
