@@ -64,7 +64,7 @@ setup:
 
 sim: all
 	signoff sim signoff/rinsetrim.toml dac --corner tt_27C_1v80 --samples 0 --out build/sim
-	$(PYTHON) -m rinsetrim.plots build/sim/spec/dac doc/dac_tt.png
+	$(PYTHON) -m rinsetrim.plots dac build/sim/spec/dac doc/dac_tt.png
 
 test: all pytest signoff
 

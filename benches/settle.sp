@@ -156,6 +156,8 @@ ctilen ioutn 0 0.5p
 .control
 save v(ioutp) v(ioutn)
 tran 0.1n 1090n 0 2.5n
+set wr_singlescale=false
+wrdata settle.wrdata v(ioutp) v(ioutn)
 
 * levels at the end of each hold, just ahead of the falling edge
 meas tran vp_high find v(ioutp) at=964.5n
