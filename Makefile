@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings ranges review-r4 setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings ranges datasheet-plots datasheet-tables review-r4 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -54,6 +54,18 @@ crossings: layout
 # once, outside CI: the whole converter at RANGE 0, 1 and 2 at tt, for the datasheet
 ranges: all
 	signoff sim signoff/rinsetrim.toml dac --corner tt_27C_1v80 --samples 0 --at range=0,1,2 -j 3 --out build/ranges
+
+# plots and tables of the datasheet; the electrical table reads the values of the last signoff run
+datasheet-plots: sim
+	signoff sim signoff/rinsetrim.toml model --corner tt_27C_1v80 --samples 2 -j 2 --out build/datasheet/model
+	signoff sim signoff/rinsetrim.toml settle --corner ss_n40C_1v62 --out build/datasheet/settle
+	$(PYTHON) -m rinsetrim.plots linearity build/datasheet/model/spec/model/tt_27C_1v80_sample_1/model.json build/sim/spec/dac doc/model_linearity_tt.png
+	$(PYTHON) -m rinsetrim.plots spectrum build/datasheet/model/spec/model/tt_27C_1v80_sample_1/model.json doc/model_spectrum_tt.png
+	$(PYTHON) -m rinsetrim.plots settle build/datasheet/settle/spec/settle doc/settle_ss.png
+
+datasheet-tables:
+	$(PYTHON) doc/datasheet_tables.py electrical build/signoff/rinsetrim/spec/values.csv signoff/rinsetrim.limits.toml doc/electrical.rst "the sign-off run"
+	$(PYTHON) doc/datasheet_tables.py ranges build/ranges/spec/dac doc/ranges.rst "make ranges"
 
 # once, outside CI: EN low for 50 ns with CLK stopped, at the slow corner
 review-r4: all
