@@ -95,6 +95,7 @@ let iavdd_ua = -i(vdd)*1e6
 let idvdd_ua = -i(vdvdd)*1e6
 set vbns = "$&vbn"
 set vbcs = "$&vbc"
+set vpres = "$&vpre"
 set vswhs = "$&vswh"
 set vswls = "$&vswl"
 print iref_pin_v vbn vbc vpre vswh vswl vmirror_in ical_ua ical_r3 ilsb_ua ref_gain_err_pct iavdd_ua idvdd_ua
@@ -204,6 +205,15 @@ meas tran vswl_peak max v(vswl) from=3u to=5u
 let vswh_overshoot_mv = 1000*(vswh_peak - $vswhs)
 let vswl_overshoot_mv = 1000*(vswl_peak - $vswls)
 print vswh_wake_ns vswl_wake_ns vswh_overshoot_mv vswl_overshoot_mv
+
+* line peaks during the wake-up
+meas tran vbn_peak max v(vbn) from=3u to=5u
+meas tran vbc_peak max v(vbc) from=3u to=5u
+meas tran vpre_peak max v(vpre) from=3u to=5u
+let vbn_overshoot_mv = 1000*(vbn_peak - $vbns)
+let vbc_overshoot_mv = 1000*(vbc_peak - $vbcs)
+let vpre_overshoot_mv = 1000*(vpre_peak - $vpres)
+print vbn_overshoot_mv vbc_overshoot_mv vpre_overshoot_mv
 
 * rail levels under the switching load
 alter @ilh[dc] = 115u

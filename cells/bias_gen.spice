@@ -85,13 +85,17 @@ xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 * lvt, keeps the input pair in saturation at ss, 1.62 V
 xvla nva nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvlb VBN nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* until VBC is up the cascoded segments cannot close the loop, so an uncascoded diode at the
-* same density does it, and lets go once VBC rises above IREF
-* four segments at their density, 20 uA
-xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* until VBC is up the cascoded segments cannot close the loop, so an uncascoded diode does it,
+* and lets go once VBC rises above IREF
+* The diode holds VBN 80 to 120 mV below its level until VBC is up, so the cascode source nodes
+* of the array rise while the unit sources carry little, and the charge that the sources release
+* as they leave triode cannot carry VBN past its level.
+* eight times the segment density, 20 uA
+xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * own well on IREF so it conducts at ss before VBC rises
-* wide, so it still conducts until the cascoded segments take the current
-xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide, so it conducts until the cascoded segments take the current, and IREF, which follows VBC
+* up through it, stays too low for xhelp to push VBN past its level
+xsts nst VBC IREF IREF sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * wake-up charge of the VBN line
 xhelp AVDD nin VBN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -140,11 +144,16 @@ xprc npg VBC npd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * memory transistor
 xprm npd npg npr VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xprr npr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12
-* follower, 6 uA, sources the hold-node charge
-* narrowed from the level-shift density to cancel its higher drain voltage
-xprf AVDD nps VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=1.85 l=1 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-* 3 lsb units, 6 uA
-xprb VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Until VBC lets the memory cascode conduct, the replica cannot sink the current of xprp and nps
+* rises towards AVDD. xpcl holds nps about a threshold above npd meanwhile, so VPRE stays below
+* its level, and lets go as npd rises.
+* hvt and long, leaks 5 nA at ff, 85 C
+xpcl VSS npd nps nps sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follower, 24 uA, sources the hold-node charge
+* narrowed from the level-shift density to cancel its higher drain voltage, four copies keep that width
+xprf AVDD nps VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=1.85 l=1 m=4 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+* 12 lsb units, 24 uA, so VPRE falls back quickly once the replica conducts
+xprb VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xprcap VPRE VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch-on level VSWH
