@@ -26,6 +26,7 @@ RANDOM_CODES = 32
 SEED = 11
 
 ANCHOR_LIMIT_LSB = 1.0
+WAKE_PEAK_LIMIT = 1.1
 
 SAVED = (["outn_minus_outp", "ready", "iavdd", "idvdd", "iload", "iref_bus", "ilsb"] + [f"ilsb{bit}" for bit in range(4)]
          + [f"smp{j}" for j in range(16)])
@@ -258,6 +259,12 @@ def check_calibration(figures):
         raise SystemExit(f"dac: only {figures['cells_sampled_in_wake']} of 16 cells were sampled during WAKE")
 
 
+def check_wake_peak(figures):
+    """A tile sees the output's overshoot during the wake-up as an input far above full scale."""
+    if figures["wake_peak_ratio"] > WAKE_PEAK_LIMIT:
+        raise SystemExit(f"dac: the output rose to {figures['wake_peak_ratio']:.3g} times its final full scale during the wake-up")
+
+
 def logic_power_mw(density, folder, corner_lib):
     """Power of the synthesised logic from OpenSTA at the run's input activity."""
     netlist = ROOT / "build/logic/rinsetrim_logic.v"
@@ -328,6 +335,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     check_calibration(figures)
+    check_wake_peak(figures)
 
 
 if __name__ == "__main__":

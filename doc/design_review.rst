@@ -136,12 +136,15 @@ Findings of the review of the first cut
      - Test or run
      - Status
    * - R10
-     - At wake-up VBN overshoots, and the output at code 255 reaches 1.65 to 1.86 times full scale for about
+     - At wake-up VBN overshot, and the output at code 255 reached 1.65 to 1.86 times full scale for about
        100 ns at every corner.
      - high
-     - Not fixed yet. bias_gen must bring VBN up without overshoot.
-     - dac bench prints wake_peak_ratio at every corner, at most 1.1.
-     - open; 1.67 to 1.82 in the clean-clone sign-off run (extracted msb_array)
+     - The start diode holds VBN 80 to 120 mV below its level until VBC is up, and a clamp holds the preset
+       replica's source until its memory cascode conducts, so VBN and VPRE approach their levels from below
+       (design note on the wake-up overshoot of the bias lines).
+     - dac bench prints wake_peak_ratio and fails above 1.1, at every corner.
+     - fixed; 1.007, 1.008 and 1.010 at tt, ss and ff on the nominal sample (`signoff sim` of the dac bench,
+       extracted msb_array), against 1.841 before at tt
    * - R11
      - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
      - high

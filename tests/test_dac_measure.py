@@ -112,6 +112,17 @@ def test_wake_overshoot_is_reported():
     vectors["outn_minus_outp"][bump] = 1.7 * 255 * 2e-3
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
     assert figures["wake_peak_ratio"] == pytest.approx(1.7, rel=1e-9)
+    with pytest.raises(SystemExit, match="1.7 times"):
+        dac.check_wake_peak(figures)
+
+
+def test_wake_within_the_overshoot_limit_passes():
+    time, vectors, *rest = synthetic_run(2.0e-6)
+    bump = (time > 0.3e-6) & (time < 0.4e-6)
+    vectors["outn_minus_outp"][bump] = 1.05 * 255 * 2e-3
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    assert figures["wake_peak_ratio"] == pytest.approx(1.05, rel=1e-9)
+    dac.check_wake_peak(figures)
 
 
 def test_model_of_ideal_blocks_against_a_step_error():
