@@ -39,8 +39,12 @@ Findings of the plan review
      - high
      - Reference units of four unit areas, a pfet_01v8_lvt mirror of 250 um2 per device, mirror gate preset
        during BIAS.
-     - bias bench prints ref_headroom_v; model bench with mirror mismatch.
-     - circuit fixed and headroom recorded below; the model is not built yet
+     - bias bench prints ref_headroom_v; model bench with mirror mismatch; a model test with the review's
+       budget (sigma_u 1.5 %, sigma_m 0.3 %, 0.115 LSB same-sign error).
+     - fixed; headroom recorded below. The model bench measures the reference's spread over eight cal_ref
+       instances as 0.23 to 0.41 % and gives a DNL of 0.18 to 0.25 LSB at the three corners (`signoff sim`
+       of the model bench, two samples each); the budget test gives 0.35 LSB against the review's 0.36 to
+       0.39
    * - R4
      - A short EN glitch emptied the memory gates while READY stayed high, and EN low with CLK stopped left the
        sequencer unreset.
@@ -81,8 +85,11 @@ Findings of the plan review
      - Sampled noise of the loop is larger than kT/C alone.
      - low
      - Budget 0.035 LSB, taken from a .noise run at each corner and labelled as an estimate.
-     - .noise of the cell bench in sample mode at ff_85C_1v98.
-     - not run yet
+     - .noise of one cell in sample mode in the model bench at every corner, integrated from 1 kHz to
+       100 GHz and multiplied by the memory path's transconductance; labelled as an estimate.
+     - estimate made; 0.041 LSB at tt and ff and 0.043 to 0.044 LSB at ss_n40C_1v62 at 3 sigma (`signoff sim`
+       of the model bench), above the 0.035 LSB of the budget, and carried into the model's INL and DNL,
+       which meet their limits
 
 Cases of the second reading
 ---------------------------
@@ -100,7 +107,8 @@ Cases of the second reading
        delay against the rising edge does not check.
      - The logic's flow must constrain DAT, CAL and LSB against the falling CLK edge, with the drivers' setup,
        clock skew, minimum high time and the header's drop.
-     - open; the logic's OpenROAD flow is not built yet
+     - open; the seq_flow bench runs the stock flow with DAT, CAL and LSB 0.8 ns ahead of the falling edge,
+       and the routed logic misses it by 0.79 ns at the slow corner (ss_n40C_1v60 with a 5 % derate)
    * - C2
      - At RANGE 0 the sequencer reaches READY 363 clocks after EN (3.63 us), over the 3 us wake-up limit.
      - Keep every WAKE slot short enough at each RANGE, and run the wake-up bench at RANGE 0.
@@ -120,7 +128,12 @@ Cases of the second reading
      - The agreement row compares the model with the transistors on the same cell currents, so it can pass by
        construction.
      - The model gets only LSB-unit, reference and uncalibrated cell currents and predicts the calibrated ones.
-     - open; the model is not built yet
+     - built; in each dac run the model takes the CAL bus reference and the four LSB bits from the final
+       clocks of the same run, puts every line at the reference and predicts the MSB-transition INL, and
+       agree_lsb is its difference from the transistors. The uncalibrated cell currents are not used, because
+       the model bench gives no dependence of the residual on the trim. On the nominal sample at tt the model
+       gives 0.014 LSB against 0.138 LSB, so agree_lsb is 0.125 of its 0.15 LSB, and most of the difference is
+       a bow from the output voltage's effect on the switched currents, which the model does not cover
 
 Findings of the review of the first cut
 ---------------------------------------

@@ -137,12 +137,12 @@ EN is synchronised in 3 clocks, so READY rises 255 clocks after EN at RANGE 3 an
 | cells/ | one SPICE subcircuit per block, with the reason for each device size beside it |
 | rtl/ | rinsetrim_logic in SystemVerilog, and the wrapper used by ngspice's d_cosim |
 | benches/ | ngspice decks and the command benches of the whole converter |
-| rinsetrim/ | Python package: wrdata reading, clocked sampling, endpoint INL and DNL |
+| rinsetrim/ | Python package: wrdata reading, clocked sampling, endpoint INL and DNL, the error and noise model, plots |
 | tests/ | pytest tests, the logic testbench (tests/logic) and inputs written for them (tests/cases) |
-| flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd |
+| flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd, and the OpenROAD flow's configuration and constraints (flow/seq_flow) |
 | layout/ | the script that draws msb_array, the merge of its extracted fingers, and the plot of the layout |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, and the generator of the datasheet's tables |
 
 ## First run
 
@@ -157,7 +157,7 @@ make sim
 ## Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys with
-read_slang, OpenSTA (`sta`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of requirements.txt
+read_slang, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of requirements.txt
 (NumPy, pytest, and Matplotlib for `make sim`), and the sign-off command `signoff`. The sign-off command judges every row of the specification; its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
@@ -170,6 +170,9 @@ list.
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the short benches at the six crossing corners of flow/crossings.toml, outside CI (doc/crossings.rst) |
 | `make review-r4` | the whole converter with EN low for 50 ns and CLK stopped, at ss_n40C_1v62, outside CI |
+| `make ranges` | the whole converter at RANGE 0, 1 and 2 at tt, outside CI, for the datasheet |
+| `make datasheet-plots` | the datasheet's plots of the model, the settling step and the wake-up |
+| `make datasheet-tables` | the datasheet's tables, from the last `signoff run` and `make ranges` |
 
 The logic enters ngspice through d_cosim with its outputs split into two vectors of 27 bits. A single 54-bit
 output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in the Verilator shim.
