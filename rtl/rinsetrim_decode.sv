@@ -1,34 +1,28 @@
 `timescale 1ns / 1ps
 
 module rinsetrim_decode (
-    input  logic [7:0]  code,
+    input  logic [3:0]  last_cell,
+    input  logic        wrap,
     input  logic [3:0]  cal_cell,
     input  logic        calibrating,
     input  logic        sample,
     output logic [15:0] dat,
     output logic [15:0] cal,
-    output logic [15:0] smp,
-    output logic [3:0]  lsb
+    output logic [15:0] smp
 );
 
-    logic [15:0] thermometer;
-    logic [15:0] rotated [5];
+    logic [15:0] after_cal, up_to_last;
     logic [3:0]  cell_low, cell_high, sample_high;
 
-    // line k + 1 is on for k below the MSB nibble; line 16 is never on
+    // Cells cal_cell + 1 to last_cell are on, modulo 16, and none when the two are equal. Without a
+    // wrap a cell must pass both bounds, and with one either bound will do, which is a majority.
     always_comb begin
-        for (int k = 0; k < 16; k++) thermometer[k] = (4'(k) < code[7:4]);
+        for (int j = 0; j < 16; j++) begin
+            after_cal[j]  = (4'(j) > cal_cell);
+            up_to_last[j] = (4'(j) <= last_cell);
+            dat[j]        = (after_cal[j] & up_to_last[j]) | (wrap & (after_cal[j] | up_to_last[j]));
+        end
     end
-
-    // cell j serves line ((j - cal_cell - 1) mod 16) + 1: rotate left by one, then by cal_cell
-    assign rotated[0] = {thermometer[14:0], thermometer[15]};
-    for (genvar stage = 0; stage < 4; stage++) begin : rotate
-        localparam int STEP = 1 << stage;
-        assign rotated[stage + 1] = cal_cell[stage]
-            ? {rotated[stage][15 - STEP:0], rotated[stage][15:16 - STEP]}
-            : rotated[stage];
-    end
-    assign dat = rotated[4];
 
     // one-hot CAL and SMP from a shared predecode
     for (genvar k = 0; k < 4; k++) begin : predecode
@@ -40,7 +34,5 @@ module rinsetrim_decode (
         assign cal[j] = cell_low[j % 4] && cell_high[j / 4];
         assign smp[j] = cell_low[j % 4] && sample_high[j / 4];
     end
-
-    assign lsb = code[3:0];
 
 endmodule

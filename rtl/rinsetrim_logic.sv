@@ -15,8 +15,9 @@ module rinsetrim_logic (
 
     logic       reset_sync;
     logic [1:0] range_now;
-    logic [7:0] code;
-    logic [3:0] cal_cell;
+    logic [3:0] last_cell;
+    logic       wrap;
+    logic [3:0] cal_cell, cal_cell_next;
     logic       calibrating;
     logic       sample;
 
@@ -27,35 +28,39 @@ module rinsetrim_logic (
     );
 
     rinsetrim_input_reg input_stage (
-        .clk       (clk),
-        .resetn    (resetn),
-        .d         (d),
-        .range_sel (range_sel),
-        .code      (code),
-        .range_now (range_now)
+        .clk           (clk),
+        .resetn        (resetn),
+        .d             (d),
+        .range_sel     (range_sel),
+        .cal_cell_next (cal_cell_next),
+        .lsb           (lsb),
+        .last_cell     (last_cell),
+        .wrap          (wrap),
+        .range_now     (range_now)
     );
 
     rinsetrim_sequencer sequencer (
-        .clk         (clk),
-        .resetn      (resetn),
-        .run         (reset_sync),
-        .range_now   (range_now),
-        .cal_cell    (cal_cell),
-        .calibrating (calibrating),
-        .sample      (sample),
-        .pre         (pre),
-        .ready       (ready)
+        .clk           (clk),
+        .resetn        (resetn),
+        .run           (reset_sync),
+        .range_now     (range_now),
+        .cal_cell      (cal_cell),
+        .cal_cell_next (cal_cell_next),
+        .calibrating   (calibrating),
+        .sample        (sample),
+        .pre           (pre),
+        .ready         (ready)
     );
 
     rinsetrim_decode decode (
-        .code        (code),
+        .last_cell   (last_cell),
+        .wrap        (wrap),
         .cal_cell    (cal_cell),
         .calibrating (calibrating),
         .sample      (sample),
         .dat         (dat),
         .cal         (cal),
-        .smp         (smp),
-        .lsb         (lsb)
+        .smp         (smp)
     );
 
 endmodule

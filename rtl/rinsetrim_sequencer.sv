@@ -8,6 +8,7 @@ module rinsetrim_sequencer
     input  logic       run,
     input  logic [1:0] range_now,
     output logic [3:0] cal_cell,
+    output logic [3:0] cal_cell_next,
     output logic       calibrating,
     output logic       sample,
     output logic       pre,
@@ -45,6 +46,12 @@ module rinsetrim_sequencer
         else if (state == WAKE && slot_end && cal_cell == 4'd15) state_next = RUN;
     end
 
+    always_comb begin
+        cal_cell_next = cal_cell;
+        if (restart) cal_cell_next = 4'd0;
+        else if (slot_end && state != BIAS) cal_cell_next = cal_cell + 4'd1;
+    end
+
     assign calibrating = state[0];
     assign ready       = state[1];
 
@@ -64,8 +71,7 @@ module rinsetrim_sequencer
             if (restart || slot_end) count <= 6'd0;
             else if (run) count <= count + 6'd1;
 
-            if (restart) cal_cell <= 4'd0;
-            else if (slot_end && state != BIAS) cal_cell <= cal_cell + 4'd1;
+            cal_cell <= cal_cell_next;
 
             // the window opens one clock after a cell change, so SMP never moves with CAL
             if (restart || slot_end || sample_end) sample <= 1'b0;

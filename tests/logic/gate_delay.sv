@@ -10,4 +10,8 @@ module gate_delay #(
 
     always @(a) y <= #DELAY a;
 
+    // A cell output that settles at time 0 and never changes gives no event, and the output
+    // would stay unknown. It is copied once after the delay.
+    initial #(DELAY) if (y !== a) y = a;
+
 endmodule
