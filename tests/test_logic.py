@@ -103,3 +103,12 @@ def test_synthesised_size(tmp_path):
     print(f"{flops} flip-flops, {cells} cells")
     assert 0 < flops <= 40
     assert cells <= 250
+
+
+@pytest.mark.parametrize("bench, figure", [("seq_bench", "failures"), ("seq_reset", "unknown_outputs")])
+def test_sign_off_bench(tmp_path, bench, figure):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run(["python3", f"benches/{bench}.py"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=600)
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert re.search(rf"(?m)^{figure} = 0$", done.stdout), done.stdout + done.stderr[-2000:]
