@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings ranges review-r4 setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings ranges review-r4 review-r7 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -58,6 +58,12 @@ ranges: all
 # once, outside CI: EN low for 50 ns with CLK stopped, at the slow corner
 review-r4: all
 	signoff sim flow/review.toml enable_glitch --corner ss_n40C_1v62 --out build/review/r4
+
+# once, outside CI: the routed sequencer with its slow and fast delays through a whole rotation
+R7_RESULTS := build/review/r7/flow/spec/seq_flow/tt_27C_1v80/orfs/results/sky130hd/rinsetrim_logic/base
+review-r7:
+	signoff sim signoff/rinsetrim.toml seq_flow --out build/review/r7/flow
+	$(PYTHON) tests/logic/review_r7.py $(R7_RESULTS) build/review/r7
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
