@@ -26,21 +26,27 @@ constraints.
 Attempts
 --------
 
-Both rows are from the stock OpenROAD flow with the constraints unchanged. Cells and flip-flops are those of
+Every row is from the stock OpenROAD flow with the constraints unchanged. Cells and flip-flops are those of
 the Yosys synthesis of the logic build.
 
-=========================================  ==========  ==========  =====  ============
-Decode                                     Setup, ss   Hold, ff    Cells  Flip-flops
-=========================================  ==========  ==========  =====  ============
-thermometer, then four rotate stages       -0.840 ns   0.160 ns    235    30
-stored last cell, majority (attempt 1)     +0.020 ns   0.120 ns    212    31
-=========================================  ==========  ==========  =====  ============
+===========================================  =========  ========  =====  ==========
+Decode                                       Setup, ss  Hold, ff  Cells  Flip-flops
+===========================================  =========  ========  =====  ==========
+thermometer, then four rotate stages         -0.840 ns  0.160 ns  235    30
+stored last cell, majority (attempt 1)       +0.020 ns  0.120 ns  212    31
+the same, ABC mapped for 600 ps (attempt 2)  +0.020 ns  0.120 ns  212    31
+===========================================  =========  ========  =====  ==========
 
 Before the change the worst path ran from bit 0 of the cell count through the rotation to DAT3 and arrived
 4.84 ns after the edge. After it the worst path runs from bit 2 of the stored last cell through an o31a and a
-maj3 to DAT9 and arrives at 3.98 ns. The flow's timing repair stops once the setup slack is positive, so the
-small margin is that of the repair and not of the logic. Routing and DRC are clean in both runs, and the fast
+maj3 to DAT9 and arrives at 3.98 ns. The flow's timing repair works only on violating paths, so the
+small margin is that of the repair and not of the logic. The floorplan report of the flow, with an ideal
+clock, shows the logic better: its worst slack went from -0.05 to +0.70 ns, and the 0.74 ns of clock
+insertion delay at the slow corner then takes most of it. Routing and DRC are clean in every run, and the fast
 corner has 2.83 ns of setup slack.
+
+A shorter ABC target in the flow's synthesis (``ABC_CLOCK_PERIOD_IN_PS`` of 600 instead of 1200) gave the same
+netlist and the same figures, so the setting was left at 1200.
 
 Equivalence
 -----------
