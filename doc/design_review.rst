@@ -71,8 +71,11 @@ Findings of the plan review
      - A combinational SMP decode could glitch at a slot boundary and move a held gate.
      - medium
      - SMP is the decoded CAL bit ANDed with a registered sample phase that is low whenever the cell changes.
-     - logic testbench checks pulse width and slot boundaries; gate-level runs with delays.
-     - fixed in the logic; gate-level runs are not made yet
+     - logic testbench checks pulse width and slot boundaries; the routed netlist with its SDF at the slow and
+       fast corners through the wake-up and a rotation (`make review-r7`, design note on the sequencer's
+       gate-level simulation).
+     - fixed; in the routed netlist no SMP pulse is shorter than a clock or lies at a slot boundary at either
+       corner, and the shortest is 99.76 ns
    * - R8
      - At RANGE 0 the fixed hold-node errors come to about 0.27 LSB.
      - medium
@@ -107,8 +110,10 @@ Cases of the second reading
        delay against the rising edge does not check.
      - The logic's flow must constrain DAT, CAL and LSB against the falling CLK edge, with the drivers' setup,
        clock skew, minimum high time and the header's drop.
-     - open; the seq_flow bench runs the stock flow with DAT, CAL and LSB 0.8 ns ahead of the falling edge,
-       and the routed logic misses it by 0.79 ns at the slow corner (ss_n40C_1v60 with a 5 % derate)
+     - fixed; the seq_flow bench runs the stock flow with DAT, CAL and LSB 0.8 ns ahead of the falling edge
+       and a 5 % derate. The first decode missed it by 0.84 ns at the slow corner (ss_n40C_1v60); the input
+       register now holds the last cell to turn on, so DAT is two gates deep, and the slack is +0.02 ns
+       (design note on the sequencer decode timing)
    * - C2
      - At RANGE 0 the sequencer reaches READY 363 clocks after EN (3.63 us), over the 3 us wake-up limit.
      - Keep every WAKE slot short enough at each RANGE, and run the wake-up bench at RANGE 0.
@@ -215,7 +220,8 @@ Findings of the review of the first cut
      - logic testbench on the synthesised netlist with a random delay on every cell output, eight seeds;
        a test that READY and PRE are flip-flop outputs; gate-level runs of the routed netlist.
      - fixed; the delayed netlist shows no READY pulse, where the earlier logic pulsed READY for 0.15 and
-       0.04 ns at two of the eight seeds. Runs of the routed netlist with its own delays are not made yet
+       0.04 ns at two of the eight seeds. The run of the routed netlist with its SDF (R7) checks SMP and
+       unknown outputs, not READY
 
 Records at the slow corner
 --------------------------
