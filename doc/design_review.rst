@@ -83,7 +83,9 @@ Findings of the plan review
        its loop slows only a little there, and the slots are 12, 13, 14 and 14 clocks at RANGE 3, 2, 1 and 0
        (see C2).
      - whole-converter run and model at RANGE 0, for the datasheet.
-     - slots built in the logic; the RANGE 0 runs are not made yet
+     - slots built in the logic; the whole converter at RANGE 0 (tt, no mismatch, `make ranges`) wakes in
+       1.89 us with an MSB INL of 0.168 LSB, but its output overshoots to 1.39 times full scale during the
+       wake-up; the model has not been run at RANGE 0
    * - R9
      - Sampled noise of the loop is larger than kT/C alone.
      - low
