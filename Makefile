@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings review-r4 setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings review-r4 review-c3c4 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -54,6 +54,13 @@ crossings: layout
 # once, outside CI: EN low for 50 ns with CLK stopped, at the slow corner
 review-r4: all
 	signoff sim flow/review.toml enable_glitch --corner ss_n40C_1v62 --out build/review/r4
+
+# once, outside CI: WAKE, then a RUN rotation on pseudo-random codes, two samples at each corner
+review-c3c4: all
+	@status=0; for corner in tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98; do \
+		signoff sim flow/review.toml cal_run --corner $$corner --samples 2 -j 2 \
+			--out build/review/c3c4-$$corner || status=1; \
+	done; exit $$status
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
