@@ -5,7 +5,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings ranges datasheet-plots datasheet-tables review-r4 review-r7 setup sim test pytest signoff clean
+.PHONY: all logic cosim layout crossings ranges datasheet-plots datasheet-tables review-r4 review-r7 review-c3c4 setup sim test pytest signoff clean
 
 all: cosim logic layout
 
@@ -76,6 +76,13 @@ R7_RESULTS := build/review/r7/flow/spec/seq_flow/tt_27C_1v80/orfs/results/sky130
 review-r7:
 	signoff sim signoff/rinsetrim.toml seq_flow --out build/review/r7/flow
 	$(PYTHON) tests/logic/review_r7.py $(R7_RESULTS) build/review/r7
+
+# once, outside CI: WAKE, then a RUN rotation on pseudo-random codes, two samples at each corner
+review-c3c4: all
+	@status=0; for corner in tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98; do \
+		signoff sim flow/review.toml cal_run --corner $$corner --samples 2 -j 2 \
+			--out build/review/c3c4-$$corner || status=1; \
+	done; exit $$status
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
