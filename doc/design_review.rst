@@ -124,13 +124,18 @@ Cases of the second reading
    * - C3
      - A final value taken just after READY can hide a common calibration error that the RUN rotation removes
        later.
-     - Take the final level after a whole RUN rotation past READY.
-     - open; the dac bench takes its final level 1.7 us after READY, after the MSB steps and the random codes,
-       which is not a whole RUN rotation (4 us), because a whole rotation would add about 40 % to the run
+     - Take the final level after a whole RUN rotation past READY, or bound how far a RUN rotation moves the
+       full scale.
+     - closed by the bound of C4; the dac bench takes its final level 1.7 us after READY, and a whole RUN
+       rotation moves the sum of the 15 cells by at most 0.046 LSB, a tenth of the wake-up band
    * - C4
      - No row judges cells recalibrated while other cells switch codes at full rate.
-     - Follow WAKE with a RUN rotation under large code steps in the cal bench.
-     - open
+     - The cal_run testbench follows WAKE with a RUN rotation while the logic's own DAT lines switch 400
+       pseudo-random codes at 100 MS/s, and measures every cell alone at the end of WAKE and after the
+       rotation (document on calibration in RUN).
+     - met; the largest change of a cell is 0.0082 to 0.0105 LSB and the sum over 15 cells 0.025 to 0.046 LSB
+       at the three corners, two samples each, against 0.25 and 1 LSB (`make review-c3c4`, extracted
+       msb_array)
    * - C5
      - The agreement row compares the model with the transistors on the same cell currents, so it can pass by
        construction.
