@@ -105,8 +105,10 @@ msb_array extracted, no mismatch).
 
 The output at full scale settles within half an LSB of its final level before READY rises, because the
 cells leave BIAS at their preset currents, which lie within a few LSB of the calibrated level. A tile may
-start on READY. Calibration in RUN keeps the cells at their WAKE level (design document on calibration
-in RUN).
+start on READY. The refreshes in RUN keep the cells at their WAKE level while the code switches at full rate:
+over a RUN rotation on pseudo-random codes the largest change of a cell is 0.0105 LSB and the sum over 15
+cells 0.046 LSB at most (`make review-c3c4`, three corners, two samples each, msb_array extracted; see the
+document Calibration in RUN).
 
 Power modes
 -----------
