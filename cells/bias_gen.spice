@@ -249,6 +249,18 @@ xsbd nsb nsb AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=
 xsbm nwl nsb AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrwl nwl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xawl nzl nwl nlb VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* wake-up boost
+* nlo switches in a second follower on VBC while no2 lies 45 to 90 mV or more below its idle
+* level, that is while VSWL is still below its reference. xslb alone charged the rail at its own
+* 20 to 70 uA and left it 10 mV low until 1 us after PD fell at ss, -40 C.
+* a tenth of the shunt current density, so it holds nlo low at the idle no2
+xlbi nlo no2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.25 uA from vbp, as xbp
+xlbp nlo vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drop small against the follower vgs
+xlbs nlf nlo AVDD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four times xslb, about 80 uA at the VSWL level
+xlbf nlf VBC VSWL VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * decoupling, 24 MIM units
 xslc VSWL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
 
@@ -271,6 +283,7 @@ xqbo nbo PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 xqk nsk PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqo2 no2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqz2 nzl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqlo nlo PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqvl nvl PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqs nps PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqr VPRE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
