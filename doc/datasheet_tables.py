@@ -13,6 +13,8 @@ from pathlib import Path
 
 TYPICAL = "tt_27C_1v80"
 SOURCES = {"schematic": "schematic", "extracted": "extracted", "configured": "logic flow"}
+# benches that simulate the extracted msb_array with every other block from its schematic
+EXTRACTED_ARRAY = {"cal", "settle", "dac", "pd"}
 
 
 def banner(generator_input):
@@ -61,7 +63,13 @@ def electrical(values_csv, limits_toml, out, run_name):
         numbers = [value for _, value, _ in found]
         typical = [value for where, value, _ in found if where.startswith(TYPICAL)]
         figure = spec["figure"]
-        source = "model" if figure.startswith("model.") else SOURCES.get(found[0][2], found[0][2])
+        bench = figure.split(".")[0]
+        if bench == "model":
+            source = "model"
+        elif bench in EXTRACTED_ARRAY:
+            source = "extracted"
+        else:
+            source = SOURCES.get(found[0][2], found[0][2])
         lines += [f"   * - {spec['name']}", f"     - ``{figure}``", f"     - {number(min(numbers))}",
                   f"     - {number(sum(typical) / len(typical)) if typical else ''}", f"     - {number(max(numbers))}",
                   f"     - {limit_text(spec)}", f"     - {source}"]
