@@ -42,9 +42,8 @@ Findings of the plan review
      - bias bench prints ref_headroom_v; model bench with mirror mismatch; a model test with the review's
        budget (sigma_u 1.5 %, sigma_m 0.3 %, 0.115 LSB same-sign error).
      - fixed; headroom recorded below. The model bench measures the reference's spread over eight cal_ref
-       instances as 0.23 to 0.41 % and gives a DNL of 0.18 to 0.25 LSB at the three corners (`signoff sim`
-       of the model bench, two samples each); the budget test gives 0.35 LSB against the review's 0.36 to
-       0.39
+       instances as 0.25 to 0.64 % and gives a DNL of 0.18 to 0.34 LSB at the three corners (clean-clone
+       sign-off run, two samples each); the budget test gives 0.35 LSB against the review's 0.36 to 0.39
    * - R4
      - A short EN glitch emptied the memory gates while READY stayed high, and EN low with CLK stopped left the
        sequencer unreset.
@@ -65,8 +64,9 @@ Findings of the plan review
      - medium
      - Budget every run within 170 CPU-minutes.
      - CPU time of each bench, recorded in the README.
-     - open: one whole-converter run takes 14 to 15.5 CPU-minutes here against 8, and the whole of CI 157
-       against 170 (met) and the later 120 (design note on the whole-converter bench run time)
+     - open: one whole-converter run takes 16.3 to 18.3 CPU-minutes here against 8, and the whole of CI 195
+       against the later budget of 120 (design note on the whole-converter bench run time), with the model,
+       the logic's flow and four planted faults now in it
    * - R7
      - A combinational SMP decode could glitch at a slot boundary and move a held gate.
      - medium
@@ -92,9 +92,8 @@ Findings of the plan review
      - Budget 0.035 LSB, taken from a .noise run at each corner and labelled as an estimate.
      - .noise of one cell in sample mode in the model bench at every corner, integrated from 1 kHz to
        100 GHz and multiplied by the memory path's transconductance; labelled as an estimate.
-     - estimate made; 0.041 LSB at tt and ff and 0.043 to 0.044 LSB at ss_n40C_1v62 at 3 sigma (`signoff sim`
-       of the model bench), above the 0.035 LSB of the budget, and carried into the model's INL and DNL,
-       which meet their limits
+     - estimate made; 0.037 to 0.0385 LSB at 3 sigma at the three corners (clean-clone sign-off run), above
+       the 0.035 LSB of the budget, and carried into the model's INL and DNL, which meet their limits
 
 Cases of the second reading
 ---------------------------
@@ -143,9 +142,11 @@ Cases of the second reading
      - built; in each dac run the model takes the CAL bus reference and the four LSB bits from the final
        clocks of the same run, puts every line at the reference and predicts the MSB-transition INL, and
        agree_lsb is its difference from the transistors. The uncalibrated cell currents are not used, because
-       the model bench gives no dependence of the residual on the trim. On the nominal sample at tt the model
-       gives 0.014 LSB against 0.138 LSB, so agree_lsb is 0.125 of its 0.15 LSB, and most of the difference is
-       a bow from the output voltage's effect on the switched currents, which the model does not cover
+       the model bench gives no dependence of the residual on the trim. In the clean-clone sign-off run
+       agree_lsb is 0.003 to 0.057 LSB at the three corners against 0.15 LSB. The model does not cover the
+       output voltage's effect on the switched currents. Before the bias line start-up change the nominal
+       sample at tt read 0.138 LSB on the transistors against 0.014 LSB from the model, a difference whose
+       cause was not traced
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -168,16 +169,17 @@ Findings of the review of the first cut
        replica's source until its memory cascode conducts, so VBN and VPRE approach their levels from below
        (design note on the wake-up overshoot of the bias lines).
      - dac bench prints wake_peak_ratio and fails above 1.1, at every corner.
-     - fixed; 1.007, 1.008 and 1.010 at tt, ss and ff on the nominal sample (`signoff sim` of the dac bench,
-       extracted msb_array), against 1.841 before at tt
+     - fixed at RANGE 3; 1.003 to 1.013 at the three corners in the clean-clone sign-off run (extracted
+       msb_array), against 1.67 to 1.82 before. At RANGE 0 the output still reaches 1.39 times its full scale
+       (`make ranges`, tt, no mismatch)
    * - R11
      - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
      - high
      - Both rails are regulated by loops with an integrator and a zero, 64.8 pF on VSWH and 43.2 pF on VSWL,
        a sink on VSWH and a larger pass stage (design note on the low-swing rail loops).
      - settle bench at every corner on the extracted msb_array.
-     - fixed; 5.32, 5.37 and 5.82 ns at ff, tt and ss on the extracted msb_array in the clean-clone sign-off run;
-       9.5 ns at the three crossings at 1.62 V (design note on crossings)
+     - fixed; 5.29, 5.34 and 5.76 ns at ff, tt and ss on the extracted msb_array in the clean-clone sign-off run;
+       the three crossings at 1.62 V are open (design note on crossings)
    * - R12
      - XSPICE devices cut ngspice's trtol to 1, which made the whole-converter runs about a third slower.
      - medium
@@ -193,14 +195,14 @@ Findings of the review of the first cut
        segment's current, within 1 LSB, counts the cells sampled during WAKE, and fails on either.
      - dac bench (anchor_lsb, cells_sampled_in_wake) at every corner; pytest cases of a 2 LSB offset and an
        unsampled cell.
-     - fixed; -0.51 to +0.48 LSB and 16 cells at every corner in the clean-clone sign-off run
+     - fixed; -0.54 to +0.36 LSB and 16 cells at every corner in the clean-clone sign-off run
    * - R14
      - The VSWH regulator and the VSWL follower had no stability check.
      - medium
      - Loop-gain runs of both rails by Tian's method at the bleed current and under the 115 uA and 80 uA
        switching load.
      - locked rows vswh_regulator_stability and vswl_regulator_stability at every corner.
-     - fixed; worst 64.5 deg (VSWH, ff) and 74.3 deg (VSWL, ss) in the clean-clone sign-off run
+     - fixed; worst 64.5 deg (VSWH, ff) and 67.8 deg (VSWL, ss) in the clean-clone sign-off run
    * - R15
      - A loop with reversed feedback read about 270 degrees of phase margin and passed.
      - medium

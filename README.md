@@ -32,36 +32,46 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 | Row | Figure | Limit | At tt | Worst over corners and samples | Status |
 |---|---|---|---|---|---|
-| cal_error | cal.error_lsb | at most 0.25 LSB | 0.062 LSB (8 samples, extracted) | 0.150 LSB at ff_85C_1v98 (extracted) | met |
-| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0045 LSB at ff_85C_1v98 | met |
-| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 83.3 deg | 81.1 deg at ss_n40C_1v62 | met |
-| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 69.6 deg | 65.0 deg at ss_n40C_1v62 | met |
-| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 72.1 deg | 71.3 deg at ss_n40C_1v62 | met |
+| cal_error | cal.error_lsb | at most 0.25 LSB | 0.056 LSB (mean of 8 samples, extracted) | 0.146 LSB at ff_85C_1v98 (extracted) | met |
+| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0066 LSB at ff_85C_1v98 | met |
+| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 82.8 deg | 81.0 deg at ss_n40C_1v62 | met |
+| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 71.1 deg | 65.8 deg at ss_n40C_1v62 | met |
+| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 71.1 deg | 70.7 deg at ss_n40C_1v62 | met |
 | vswh_regulator_stability | bias.vswh_loop_pm_deg | at least 60 deg | 68.6 deg | 64.5 deg at ff_85C_1v98 | met |
-| vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 78.8 deg | 74.3 deg at ss_n40C_1v62 | met |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.153 LSB (2 samples, extracted) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.153 LSB | 0.153 LSB at tt_27C_1v80 (extracted) | met |
-| wakeup | dac.wakeup_us | at most 3 us | 1.60 us | 2.08 us at ff_85C_1v98 (extracted) | met |
-| settle | settle.time_ns | at most 8 ns | 5.37 ns (extracted) | 5.82 ns at ss_n40C_1v62 (extracted) | met |
-| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.203 uA at ff_85C_1v98 (extracted) | met |
-| power | dac.power_mw | at most 3.6 mW at tt | 1.82 mW (2 samples, extracted) | | met |
-| model_agreement, inl, dnl, sfdr | model bench | | | | not built |
-| sequencer rows | seq benches and flow | | | | not built |
+| vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 72.4 deg | 67.8 deg at ss_n40C_1v62 | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.083 LSB (worst of 2 samples, extracted) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.083 LSB | 0.136 LSB at ff_85C_1v98 (extracted) | met |
+| wakeup | dac.wakeup_us | at most 3 us | 1.72 us | 2.08 us at ff_85C_1v98 (extracted) | met |
+| settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 5.76 ns at ss_n40C_1v62 (extracted) | met |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.205 uA at ff_85C_1v98 (extracted) | met |
+| power | dac.power_mw | at most 3.6 mW at tt | 1.85 mW (worst of 2 samples, extracted) | | met |
+| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.013 LSB (extracted against the model) | 0.057 LSB at ff_85C_1v98 | met |
+| inl | model.inl_lsb | at most 0.5 LSB | 0.243 LSB (model) | 0.300 LSB at ss_n40C_1v62 (model) | met |
+| dnl | model.dnl_lsb | at most 0.35 LSB | 0.279 LSB (model) | 0.342 LSB at ss_n40C_1v62 (model) | met |
+| sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.1 dB at ss_n40C_1v62 (model) | met |
+| sequencer_bench | seq_bench.failures | 0 | 0 over 5022 clocks (RTL in Icarus) | | met |
+| sequencer_reset | seq_reset.unknown_outputs | 0 | 0 (RTL and synthesised netlist) | | met |
+| sequencer_route | seq_flow.violations | 0 | 0 (routing, antenna and KLayout DRC) | | met |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | | +0.020 ns at ss_n40C_1v60 with a 5 % derate (routed) | met |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | | +0.120 ns at ff_n40C_1v95 with a 5 % derate (routed) | met |
 | trim_share (msb_array's own) | trim.trim_share_pct | at most 50 % | 1.2 % (extracted) | 25.3 % at ff_85C_1v98 (extracted) | met |
 
 Figures that no locked row judges, from the same runs:
 
 | Figure | Bound | At tt | Worst | Status |
 |---|---|---|---|---|
-| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1 (design review R10) | 1.82 | 1.82 at tt_27C_1v80 | open |
-| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.34 LSB | -0.51 LSB at ss_n40C_1v62 | met |
+| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1, and the dac bench fails above it | 1.005 | 1.013 at ff_85C_1v98 | met |
+| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.38 LSB | -0.54 LSB at ss_n40C_1v62 | met |
 | dac.cells_sampled_in_wake | 16 | 16 | 16 at every corner | met |
-| bias.vswl_wake_ns, VSWL within 10 mV after PD falls | within the 600 ns of BIAS | 363 ns | 901 ns at ss_n40C_1v62 | open |
+| model.noise_lsb, sampled noise at 3 sigma, an estimate from .noise | 0.035 LSB in the plan's budget | 0.037 LSB | 0.0385 LSB at ss_n40C_1v62 | above the budget, within the rows |
+| bias.vswl_wake_ns and vswh_wake_ns, rails within 10 mV after PD falls | within the 600 ns of BIAS | 553 and 532 ns | 687 and 640 ns at ff_85C_1v98 | open |
 | wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 1.70 us, READY fell | met |
+| calibration in RUN on pseudo-random codes (`make review-c3c4`, 2 samples at each corner) | a cell within 0.25 LSB, 15 cells within 1 LSB | | 0.0105 and 0.046 LSB | met |
+| the whole converter at RANGE 0 (`make ranges`, tt, no mismatch) | wake-up 3 us, peak 1.1 | | 1.89 us, peak 1.39 | peak open |
 
 The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
-`.ci/run` on a clean clone (locked limits, fixed seeds), which ended SIGNOFF OPEN for rinsetrim and SIGNOFF PASS for
-msb_array. Every block is simulated from its schematic except
+`.ci/run` on a clean clone of 5d08daa (locked limits, fixed seeds), which ended SIGNOFF PASS for both. The items
+of signoff/pending are budgets and figures that no locked row judges. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
 function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
 one mismatch sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to
@@ -75,6 +85,18 @@ EN. The step settling is taken within the period of the step, from the falling c
 their preset currents, and a side still outside the band at the end of the period counts the whole period.
 power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the logic's power from
 OpenSTA on the synthesised netlist.
+
+The model rows (inl, dnl, sfdr) are the 99.7th percentile of a fixed-seed Monte Carlo of 2000 converters
+(200 for the spectrum) in rinsetrim/model.py, whose parameters the model bench measures at each corner and
+mismatch sample: the reference over eight cal_ref instances, the LSB units of four lsb_segment instances, the
+injection and droop of eight msb_cells calibrated in RUN slots, and the sampled noise, an estimate from a .noise
+run of one cell in sample mode. agree_lsb compares, in each dac run, the model's MSB-transition INL from that
+run's own CAL reference and LSB bits with the transistors'. The sequencer rows come from the logic's
+self-checking testbench and reset test in Icarus and from the stock OpenROAD flow (sky130hd) with DAT, CAL
+and LSB timed against the falling CLK edge, at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+
+The datasheet, with the pins, the calibration sequence, each RANGE and the electrical table over the corners,
+is doc/datasheet.rst.
 
 ![Wake-up and code steps](doc/dac_tt.png)
 
@@ -186,19 +208,23 @@ runs than cores are waiting.
 
 | Bench | Runs in CI | Minutes each | Holds |
 |---|---|---|---|
-| cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
+| cell | 1 | 0.3 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| bias | 3 | 0.4 to 0.5 | bias_gen, cal_ref |
-| cal | 24 | 1.4 to 1.7 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 8.4 to 9.1 | rinsetrim_core (msb_array extracted), logic in Icarus |
-| pd | 1 | 1.2 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
-| dac | 6 | 13.8 to 15.5 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| bias | 3 | 0.5 to 0.6 | bias_gen, cal_ref |
+| cal | 24 | 2.0 to 2.2 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 3 | 4.0 to 4.4 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| pd | 1 | 1.3 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
+| dac | 6 | 16.3 to 18.3 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| model | 6 | 1.2 to 1.3 | msb_cell, lsb_segment, cal_ref, bias_gen, unit_driver, then the Monte Carlo |
+| seq_bench, seq_reset | 1 each | under 0.1 | rinsetrim_logic in Icarus |
+| seq_flow | 1 | 7.4 | rinsetrim_logic through the stock OpenROAD flow, one thread |
+| planted faults | 4 | 3.3 in all | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
 | msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
 
-The whole of `.ci/run` took 157 CPU-minutes and 24 minutes on 8 cores. That meets 30 minutes on 8 cores but
-not 120 CPU-minutes, and it is at least 79 minutes on a machine of 2 cores. One dac run takes 14 to 15.5
-CPU-minutes against its budget of 8, and the six dac runs are 86 CPU-minutes of the total. ngspice's XSPICE
-devices cut trtol to 1, and the dac bench sets xtrtol = 7, checked against trtol 1 on the same mismatch
-samples. Each clock still costs about 1.6 CPU-seconds here, nearly all of it in the time points after the two
-clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter bench run
-time gives every trial.
+The whole of `.ci/run` took 195 CPU-minutes and 30 minutes on 8 cores (clean clone of 5d08daa), against 120
+CPU-minutes and 30 minutes, so it is at least 98 minutes on a machine of 2 cores. One dac run takes 16.3 to 18.3
+CPU-minutes against its budget of 8, and the six dac runs are 104 CPU-minutes of the total. ngspice's XSPICE
+devices cut trtol to 1, and the dac and settle benches set xtrtol = 7, checked against trtol 1 on the same
+mismatch samples. Each clock still costs about 2 CPU-seconds here, nearly all of it in the time points after
+the two clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter
+bench run time gives every trial.
