@@ -231,3 +231,34 @@ ff_85C_1v98_rc_high 0.04 LSB inside the cal_error limit. In the cell bench at th
 in calibration and 0.61 V in run, so the finite output resistance of the memory path probably accounts for
 part of the offset. VSWH at ff_85C_1v62 takes 553 ns to come within 10 mV of its level, the longest of the
 crossings and longer than at the sign-off corners (420 to 519 ns).
+
+After the start-up change of the bias lines
+-------------------------------------------
+
+The start-up of bias_gen was changed afterwards so that VBN and VPRE approach their levels from below and the
+output no longer overshoots during the wake-up (design note on the wake-up overshoot of the bias lines), and
+VSWL got a start-up boost (design note on the low-swing rail start-up). The hot crossings were then run again
+with `signoff sim flow/crossings.toml BENCH --corner CORNER` (cal with two samples), msb_array extracted.
+
+=====================  ==============  ==============  ================  =================  ==========
+Corner                 cal_error       CAL reference   reference 600 ns  VSWH / VSWL within  settle
+                       (two samples)   drift in WAKE   after PD falls    10 mV after PD
+=====================  ==============  ==============  ================  =================  ==========
+ff_85C_1v62            0.919, 0.934    -7.2 LSB        -42 %             975 / 1023 ns      9.5 ns
+ss_85C_1v62            0.734, 0.754    -4.0 LSB        -30 %             1064 / 1137 ns     9.5 ns
+tt_85C_1v80            0.399, 0.423    -1.2 LSB        not run           not run            not run
+tt_n40C_1v80           0.046, 0.050    not read        not run           not run            not run
+ss_n40C_1v62_rc_low    0.021, 0.023    not read        not run           not run            5.42 ns
+ff_85C_1v98_rc_high    0.174, 0.189    not read        not run           not run            not run
+=====================  ==============  ==============  ================  =================  ==========
+
+At the hot corners the bias lines now come up well after the 600 ns of BIAS, because VBN waits below its level
+until VBC is up and then rises at the slew of its buffer, so the CAL reference is still several LSB low while
+the first cells are calibrated, and cal_error misses its limit at ff_85C_1v62, ss_85C_1v62 and tt_85C_1v80.
+The settle bench at the two hot 1.62 V crossings starts its steps while the output is still rising towards
+full scale, so its 9.5 ns there is a start-up figure rather than a settling time.
+
+The whole converter at ff_85C_1v62 without mismatch (the dac bench) still wakes within its limit, because the
+refreshes in RUN correct the early cells before the final level is taken: wake-up 2.81 us, READY 2.55 us,
+wake-up peak 1.006, MSB INL 0.065 LSB and the final full scale 0.64 LSB above 15 CAL references and the LSB
+segment.

@@ -79,7 +79,9 @@ tile input               0.5 pF per side      the load of every testbench
 
 The sign-off corners are tt_27C_1v80, ss_n40C_1v62 (slow devices, high resistors and capacitors) and
 ff_85C_1v98 (fast devices, low resistors and capacitors). Six further crossings of these ranges were run once
-on the short testbenches, and doc/crossings.rst records them.
+on the short testbenches, and the document Crossings of the specification's ranges records them. At the hot
+crossings the first cells are calibrated before the bias lines have settled (cal_error up to 0.93 LSB), and
+the whole converter at ff_85C_1v62 wakes in 2.81 us.
 
 Calibration sequence
 --------------------

@@ -171,7 +171,8 @@ Findings of the review of the first cut
      - dac bench prints wake_peak_ratio and fails above 1.1, at every corner.
      - fixed at RANGE 3; 1.003 to 1.013 at the three corners in the clean-clone sign-off run (extracted
        msb_array), against 1.67 to 1.82 before. At RANGE 0 the output still reaches 1.39 times its full scale
-       (`make ranges`, tt, no mismatch)
+       (`make ranges`, tt, no mismatch), and at the hot crossings the bias lines now settle after BIAS, so
+       cal_error misses there (document on crossings of the specification's ranges)
    * - R11
      - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
      - high
