@@ -101,7 +101,7 @@ is doc/datasheet.rst.
 ![Wake-up and code steps](doc/dac_tt.png)
 
 The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic with msb_array extracted): the
-output at code 255 from EN at 0.1 us, the overshoot while the bias lines recover during BIAS, READY at 2.65 us,
+output at code 255 from EN at 0.1 us, its rise to full scale without overshoot during BIAS, READY at 2.65 us,
 then the MSB-transition steps, the 32 pseudo-random codes and the final clocks at code 255.
 
 The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
