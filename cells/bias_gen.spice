@@ -92,6 +92,19 @@ xvlb VBN nva AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 
 * as they leave triode cannot carry VBN past its level.
 * eight times the segment density, 20 uA
 xst nst VBN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* The start diode takes a segment for every input segment that the range adds, so it keeps eight
+* times the diode density at every range. Fixed at W = 160 um it held VBN only 20 to 30 mV low at
+* RANGE 0, and the output rose to 1.39 times full scale.
+* the density of xst per input segment, short for little gate load on VBN
+xst5 nst5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xst6 nst6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xst7 nst7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xst8 nst8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* segment switches, a few mV at 2.5 uA
+xss5 nst en5 nst5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss6 nst en6 nst6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss7 nst en78 nst7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss8 nst en78 nst8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * own well on IREF so it conducts at ss before VBC rises
 * wide, so it conducts until the cascoded segments take the current, and IREF, which follows VBC
 * up through it, stays too low for xhelp to push VBN past its level
