@@ -62,7 +62,8 @@ power-down current              not run              not run              0.205/
 ==============================  ===================  ===================  ===================
 
 The runs are bias2_<corner>, cal2_<corner>, settle2_ss_n40C_1v62 and pd2_ff_85C_1v98. Every loop of the
-bias testbench reads a low-frequency gain of 28 dB or more.
+bias testbench reads a low-frequency gain of 28 dB or more. With the inputs of the VSWH regulator swapped
+(the planted fault), the bias testbench reads -1 deg for the VSWH loop at tt (run fault2_tt_27C_1v80).
 
 Trials
 ------
