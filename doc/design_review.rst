@@ -42,7 +42,7 @@ Findings of the plan review
      - bias bench prints ref_headroom_v; model bench with mirror mismatch; a model test with the review's
        budget (sigma_u 1.5 %, sigma_m 0.3 %, 0.115 LSB same-sign error).
      - fixed; headroom recorded below. The model bench measures the reference's spread over eight cal_ref
-       instances as 0.25 to 0.64 % and gives a DNL of 0.18 to 0.34 LSB at the three corners (clean-clone
+       instances as 0.21 to 0.34 % and gives a DNL of 0.17 to 0.21 LSB at the three corners (clean-clone
        sign-off run, two samples each); the budget test gives 0.35 LSB against the review's 0.36 to 0.39
    * - R4
      - A short EN glitch emptied the memory gates while READY stayed high, and EN low with CLK stopped left the
@@ -64,7 +64,7 @@ Findings of the plan review
      - medium
      - Budget every run within 170 CPU-minutes.
      - CPU time of each bench, recorded in the README.
-     - open: one whole-converter run takes 16.3 to 18.3 CPU-minutes here against 8, and the whole of CI 195
+     - open: one whole-converter run takes 16.0 to 17.7 CPU-minutes here against 8, and the whole of CI 190
        against the later budget of 120 (design note on the whole-converter bench run time), with the model,
        the logic's flow and four planted faults now in it
    * - R7
@@ -84,15 +84,15 @@ Findings of the plan review
        (see C2).
      - whole-converter run and model at RANGE 0, for the datasheet.
      - slots built in the logic; the whole converter at RANGE 0 (tt, no mismatch, `make ranges`) wakes in
-       1.89 us with an MSB INL of 0.168 LSB, but its output overshoots to 1.39 times full scale during the
-       wake-up; the model has not been run at RANGE 0
+       1.35 us with an MSB INL of 0.208 LSB and a wake-up peak of 1.07 times full scale; the model has not
+       been run at RANGE 0
    * - R9
      - Sampled noise of the loop is larger than kT/C alone.
      - low
      - Budget 0.035 LSB, taken from a .noise run at each corner and labelled as an estimate.
      - .noise of one cell in sample mode in the model bench at every corner, integrated from 1 kHz to
        100 GHz and multiplied by the memory path's transconductance; labelled as an estimate.
-     - estimate made; 0.037 to 0.0385 LSB at 3 sigma at the three corners (clean-clone sign-off run), above
+     - estimate made; 0.036 to 0.040 LSB at 3 sigma at the three corners (clean-clone sign-off run), above
        the 0.035 LSB of the budget, and carried into the model's INL and DNL, which meet their limits
 
 Cases of the second reading
@@ -143,7 +143,7 @@ Cases of the second reading
        clocks of the same run, puts every line at the reference and predicts the MSB-transition INL, and
        agree_lsb is its difference from the transistors. The uncalibrated cell currents are not used, because
        the model bench gives no dependence of the residual on the trim. In the clean-clone sign-off run
-       agree_lsb is 0.003 to 0.057 LSB at the three corners against 0.15 LSB. The model does not cover the
+       agree_lsb is 0.004 to 0.094 LSB at the three corners against 0.15 LSB. The model does not cover the
        output voltage's effect on the switched currents. Before the bias line start-up change the nominal
        sample at tt read 0.138 LSB on the transistors against 0.014 LSB from the model, a difference whose
        cause was not traced
@@ -169,10 +169,11 @@ Findings of the review of the first cut
        replica's source until its memory cascode conducts, so VBN and VPRE approach their levels from below
        (design note on the wake-up overshoot of the bias lines).
      - dac bench prints wake_peak_ratio and fails above 1.1, at every corner.
-     - fixed at RANGE 3; 1.003 to 1.013 at the three corners in the clean-clone sign-off run (extracted
-       msb_array), against 1.67 to 1.82 before. At RANGE 0 the output still reaches 1.39 times its full scale
-       (`make ranges`, tt, no mismatch), and at the hot crossings the bias lines now settle after BIAS, so
-       cal_error misses there (document on crossings of the specification's ranges)
+     - fixed; 1.009 to 1.013 at the three corners in the clean-clone sign-off run (extracted
+       msb_array), against 1.67 to 1.82 before, and 1.07, 1.03 and 1.02 at RANGE 0, 1 and 2 (`make ranges`,
+       tt, no mismatch) once the start diode follows the RANGE (design note on the wake-up overshoot at the
+       lower ranges). At the hot crossings the bias lines now settle after BIAS, so cal_error misses there
+       (document on crossings of the specification's ranges)
    * - R11
      - VSWH and VSWL droop on a full-scale edge and X follows, so the step settled in 8.9 to 9.5 ns.
      - high
@@ -196,7 +197,7 @@ Findings of the review of the first cut
        segment's current, within 1 LSB, counts the cells sampled during WAKE, and fails on either.
      - dac bench (anchor_lsb, cells_sampled_in_wake) at every corner; pytest cases of a 2 LSB offset and an
        unsampled cell.
-     - fixed; -0.54 to +0.36 LSB and 16 cells at every corner in the clean-clone sign-off run
+     - fixed; -0.51 to +0.44 LSB and 16 cells at every corner in the clean-clone sign-off run
    * - R14
      - The VSWH regulator and the VSWL follower had no stability check.
      - medium

@@ -32,23 +32,23 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 | Row | Figure | Limit | At tt | Worst over corners and samples | Status |
 |---|---|---|---|---|---|
-| cal_error | cal.error_lsb | at most 0.25 LSB | 0.056 LSB (mean of 8 samples, extracted) | 0.146 LSB at ff_85C_1v98 (extracted) | met |
-| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0066 LSB at ff_85C_1v98 | met |
+| cal_error | cal.error_lsb | at most 0.25 LSB | 0.055 LSB (mean of 8 samples, extracted) | 0.140 LSB at ff_85C_1v98 (extracted) | met |
+| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0065 LSB at ff_85C_1v98 | met |
 | cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 82.8 deg | 81.0 deg at ss_n40C_1v62 | met |
-| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 71.1 deg | 65.8 deg at ss_n40C_1v62 | met |
+| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 71.3 deg | 66.0 deg at ss_n40C_1v62 | met |
 | vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 71.1 deg | 70.7 deg at ss_n40C_1v62 | met |
 | vswh_regulator_stability | bias.vswh_loop_pm_deg | at least 60 deg | 68.6 deg | 64.5 deg at ff_85C_1v98 | met |
 | vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 72.4 deg | 67.8 deg at ss_n40C_1v62 | met |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.083 LSB (worst of 2 samples, extracted) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.083 LSB | 0.136 LSB at ff_85C_1v98 (extracted) | met |
-| wakeup | dac.wakeup_us | at most 3 us | 1.72 us | 2.08 us at ff_85C_1v98 (extracted) | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.135 LSB (worst of 2 samples, extracted) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.135 LSB | 0.166 LSB at ff_85C_1v98 (extracted) | met |
+| wakeup | dac.wakeup_us | at most 3 us | 0.64 us | 2.08 us at ff_85C_1v98 (extracted) | met |
 | settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 5.76 ns at ss_n40C_1v62 (extracted) | met |
-| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.205 uA at ff_85C_1v98 (extracted) | met |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.192 uA at ff_85C_1v98 (extracted) | met |
 | power | dac.power_mw | at most 3.6 mW at tt | 1.85 mW (worst of 2 samples, extracted) | | met |
-| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.013 LSB (extracted against the model) | 0.057 LSB at ff_85C_1v98 | met |
-| inl | model.inl_lsb | at most 0.5 LSB | 0.243 LSB (model) | 0.300 LSB at ss_n40C_1v62 (model) | met |
-| dnl | model.dnl_lsb | at most 0.35 LSB | 0.279 LSB (model) | 0.342 LSB at ss_n40C_1v62 (model) | met |
-| sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.1 dB at ss_n40C_1v62 (model) | met |
+| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.090 LSB (extracted against the model) | 0.094 LSB at ff_85C_1v98 | met |
+| inl | model.inl_lsb | at most 0.5 LSB | 0.162 LSB (model) | 0.195 LSB at ff_85C_1v98 (model) | met |
+| dnl | model.dnl_lsb | at most 0.35 LSB | 0.170 LSB (model) | 0.208 LSB at ss_n40C_1v62 (model) | met |
+| sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.2 dB at ff_85C_1v98 (model) | met |
 | sequencer_bench | seq_bench.failures | 0 | 0 over 5022 clocks (RTL in Icarus) | | met |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | 0 (RTL and synthesised netlist) | | met |
 | sequencer_route | seq_flow.violations | 0 | 0 (routing, antenna and KLayout DRC) | | met |
@@ -60,17 +60,17 @@ Figures that no locked row judges, from the same runs:
 
 | Figure | Bound | At tt | Worst | Status |
 |---|---|---|---|---|
-| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1, and the dac bench fails above it | 1.005 | 1.013 at ff_85C_1v98 | met |
-| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.38 LSB | -0.54 LSB at ss_n40C_1v62 | met |
+| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1, and the dac bench fails above it | 1.009 | 1.013 at ff_85C_1v98 | met |
+| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.36 LSB | -0.51 LSB at ss_n40C_1v62 | met |
 | dac.cells_sampled_in_wake | 16 | 16 | 16 at every corner | met |
-| model.noise_lsb, sampled noise at 3 sigma, an estimate from .noise | 0.035 LSB in the plan's budget | 0.037 LSB | 0.0385 LSB at ss_n40C_1v62 | above the budget, within the rows |
-| bias.vswl_wake_ns and vswh_wake_ns, rails within 10 mV after PD falls | within the 600 ns of BIAS | 553 and 532 ns | 687 and 640 ns at ff_85C_1v98 | open |
+| model.noise_lsb, sampled noise at 3 sigma, an estimate from .noise | 0.035 LSB in the plan's budget | 0.036 to 0.039 LSB | 0.040 LSB at ss_n40C_1v62 | above the budget, within the rows |
+| bias.vswl_wake_ns and vswh_wake_ns, rails within 10 mV after PD falls | within the 600 ns of BIAS | 571 and 544 ns | 705 and 659 ns at ff_85C_1v98 | open |
 | wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 1.70 us, READY fell | met |
 | calibration in RUN on pseudo-random codes (`make review-c3c4`, 2 samples at each corner) | a cell within 0.25 LSB, 15 cells within 1 LSB | | 0.0105 and 0.046 LSB | met |
-| the whole converter at RANGE 0 (`make ranges`, tt, no mismatch) | wake-up 3 us, peak 1.1 | | 1.89 us, peak 1.39 | peak open |
+| the whole converter at RANGE 0 (`make ranges`, tt, no mismatch) | wake-up 3 us, peak 1.1 | | 1.35 us, peak 1.07 | met |
 
 The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
-`.ci/run` on a clean clone of 5d08daa (locked limits, fixed seeds), which ended SIGNOFF PASS for both. The items
+`.ci/run` on a clean clone of 0d0cdc4 (locked limits, fixed seeds), which ended SIGNOFF PASS for both. The items
 of signoff/pending are budgets and figures that no locked row judges. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
 function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
@@ -221,10 +221,13 @@ runs than cores are waiting.
 | planted faults | 4 | 3.3 in all | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
 | msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
 
-The whole of `.ci/run` took 195 CPU-minutes and 30 minutes on 8 cores (clean clone of 5d08daa), against 120
-CPU-minutes and 30 minutes, so it is at least 98 minutes on a machine of 2 cores. One dac run takes 16.3 to 18.3
-CPU-minutes against its budget of 8, and the six dac runs are 104 CPU-minutes of the total. ngspice's XSPICE
-devices cut trtol to 1, and the dac and settle benches set xtrtol = 7, checked against trtol 1 on the same
-mismatch samples. Each clock still costs about 2 CPU-seconds here, nearly all of it in the time points after
-the two clock edges, and the wake-up figure alone needs 335 clocks. The design note on the whole-converter
+The per-run minutes above come from the clean-clone run of 5d08daa, which had the machine to itself: the whole
+of `.ci/run` took 195 CPU-minutes and 30 minutes on 8 cores there. The run of 0d0cdc4 behind the results table,
+with three other whole-converter runs sharing the machine, took 190 CPU-minutes and 34.5 minutes. Both are
+over the budget of 120 CPU-minutes, and on a machine of 2 cores the run takes at least 95 minutes. One dac run
+takes 16.0 to 17.7 CPU-minutes (0d0cdc4) against its budget of 8, and the six dac runs are about 100
+CPU-minutes of the total. ngspice's XSPICE devices cut trtol to 1, and the dac and settle benches set
+xtrtol = 7, checked against trtol 1 on the same mismatch samples. Each clock still costs about 2 CPU-seconds
+here, nearly all of it in the time points after the two clock edges, and the wake-up figure alone needs 335
+clocks. The design note on the whole-converter
 bench run time gives every trial.
