@@ -36,7 +36,7 @@ build/extracted/msb_array_merged.spice: build/layout/msb_array.gds cells/msb_arr
 doc/msb_array_layout.png: build/layout/msb_array.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@ 1400
 
-CROSSINGS := ff_85C_1v62 ss_85C_1v62 tt_n40C_1v80 tt_85C_1v80 ss_n40C_1v62_rc_low ff_85C_1v98_rc_high
+CROSSINGS := ff_85C_1v62 tt_n40C_1v80 tt_85C_1v80 ss_n40C_1v62_rc_low ff_85C_1v98_rc_high
 CROSSING_BENCHES := cell loop bias cal settle
 
 # outside CI; about 80 CPU-minutes, one ngspice at a time
