@@ -66,6 +66,9 @@ rclk clki clk 1k
 * PRE falls with SMP, one clock after the drivers have put cell 0 on the bus
 vpre prei 0 pwl(0 0 5n 0 {5n+tr} {dvdd} {twake+tck} {dvdd} {twake+tck+tr} 0)
 rpre prei pre 1k
+* start-up boost through BIAS, off from the first WAKE edge
+vbst bsti 0 pwl(0 0 5n 0 {5n+tr} {dvdd} {twake} {dvdd} {twake+tr} 0)
+rbst bsti bst 1k
 
 * one slot per cell, DAT all low
 vcal0 cali0 0 pulse(0 {dvdd} {twake+0*tslot} {tr} {tr} {tslot-tr} 1)
@@ -170,7 +173,7 @@ vdat15 dati15 0 pulse(0 {dvdd} {tmeas+16*tstep} {tr} {tr} {tstep-tr} 1)
 rdat15 dati15 dat15 1k
 
 xpower clk en clkb pd pdb vddl resetn dvdd 0 power_ctl
-xbias iref pd pdb range range vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+xbias iref pd pdb bst range range vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xref vbn vbc pd pdb pre calref avdd 0 cal_ref
 * cal_ref's current is read where it enters the bus, in the last clock of each sample window,
 * so it is the current that the cell under calibration was compared with

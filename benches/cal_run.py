@@ -37,20 +37,21 @@ module cal_run_trace;
     logic [7:0] codes [{count}];
     logic [15:0] dat, cal, smp;
     logic [3:0] lsb;
-    logic pre, ready;
+    logic pre, ready, boost;
+    logic [1:0] rsel;
     int used = 0;
 
     rinsetrim_logic dut (.clk(clk), .resetn(resetn), .range_sel(2'd3), .d(d), .dat(dat), .cal(cal), .smp(smp),
-                         .lsb(lsb), .pre(pre), .ready(ready));
+                         .lsb(lsb), .pre(pre), .ready(ready), .boost(boost), .rsel(rsel));
 
     initial begin
         resetn = 1'b0;
         $readmemh("codes.hex", codes);
-        #1 $display("0 %h %h %h %h %b %b", dat, cal, smp, lsb, pre, ready);
+        #1 $display("0 %h %h %h %h %b %b %b %h", dat, cal, smp, lsb, pre, ready, boost, rsel);
         #4 resetn = 1'b1;
         for (int edge_index = 1; edge_index <= {edges}; edge_index++) begin
             #5 clk = 1'b1;
-            #1 $display("%0d %h %h %h %h %b %b", edge_index, dat, cal, smp, lsb, pre, ready);
+            #1 $display("%0d %h %h %h %h %b %b %b %h", edge_index, dat, cal, smp, lsb, pre, ready, boost, rsel);
             #4 clk = 1'b0;
             if (ready && used < {count}) begin
                 d = codes[used];
@@ -83,14 +84,17 @@ def logic_trace(folder, codes, edges):
     trace = []
     for line in run.stdout.splitlines():
         words = line.split()
-        if len(words) != 7 or not words[0].isdigit():
+        if len(words) != 9 or not words[0].isdigit():
             continue
         if "x" in "".join(words[1:]).lower():
             raise SystemExit(f"cal_run: the logic has an unknown output after edge {words[0]}")
         trace.append({
             "dat": int(words[1], 16), "cal": int(words[2], 16), "smp": int(words[3], 16), "lsb": int(words[4], 16),
-            "pre": int(words[5]), "ready": int(words[6]),
+            "pre": int(words[5]), "ready": int(words[6]), "boost": int(words[7]), "rsel": int(words[8], 16),
         })
+        # the deck ties bias_gen's range inputs to RANGE 3
+        if trace[-1]["rsel"] != 3:
+            raise SystemExit(f"cal_run: the logic works at range {trace[-1]['rsel']} after edge {words[0]}")
     if len(trace) != edges + 1:
         raise SystemExit(f"cal_run: the logic trace holds {len(trace)} of {edges + 1} edges; see trace.log")
     return trace
@@ -124,13 +128,13 @@ class Schedule:
 
 def measurement_steps(start):
     """All cells on OUTN, then each cell alone on OUTP."""
-    return [(start + step * STEP, {"dat": (1 << (step - 1)) if step else 0, "cal": 0, "smp": 0, "lsb": 0, "pre": 0}, True)
-            for step in range(CELLS + 1)]
+    idle = {"cal": 0, "smp": 0, "lsb": 0, "pre": 0, "boost": 0}
+    return [(start + step * STEP, {"dat": (1 << (step - 1)) if step else 0, **idle}, True) for step in range(CELLS + 1)]
 
 
 def events(trace, plan):
     """Every change of the logic outputs as (time, outputs, clock cycle at that time)."""
-    names = ("dat", "cal", "smp", "lsb", "pre")
+    names = ("dat", "cal", "smp", "lsb", "pre", "boost")
     wake = [(plan.time_of(index), {name: trace[index][name] for name in names}) for index in range(plan.run_edge)]
     # the first reading leaves the CAL bus without a cell, and the last WAKE slot is played again before RUN
     # to give cell 0 the bus that cell 15 leaves, as in the converter
@@ -194,6 +198,8 @@ def deck(sequence, stop, vdd, dvdd, header, netlist):
         "* logic outputs, 1 kohm each",
         f"vpre prei 0 pwl({bit_pwl(sequence, 'pre', 0, dvdd)})",
         "rpre prei pre 1k",
+        f"vbst bsti 0 pwl({bit_pwl(sequence, 'boost', 0, dvdd)})",
+        "rbst bsti bst 1k",
     ]
     for name in ("cal", "smp", "dat"):
         for cell in numbers:
@@ -204,7 +210,7 @@ def deck(sequence, stop, vdd, dvdd, header, netlist):
     lines += [
         "",
         "xpower clk en clkb pd pdb vddl resetn dvdd 0 power_ctl",
-        "xbias iref pd pdb range range vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen",
+        "xbias iref pd pdb bst range range vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen",
         "xref vbn vbc pd pdb pre calref avdd 0 cal_ref",
         "vcalm calref cal 0",
         "",

@@ -45,7 +45,8 @@ vdnext dnext 0 0
 vcnext cnexti 0 pwl(0 0 1120n 0 {1120n+tr} {dvdd})
 rcnext cnexti cnext 1k
 
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+* start-up boost off, as in RUN
+xbias iref pd pdb 0 range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xref vbn vbc pd pdb pre calref avdd 0 cal_ref
 vprobe calref cal 0
 * wire

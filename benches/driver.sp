@@ -37,7 +37,8 @@ xcl vddl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 il vddl 0 pwl(0 0 205n 0 207n 1m 243n 1m 245n 0)
 
 xpower clk en clkb pd pdb vddl resetn dvddpc 0 power_ctl
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvddx 0 bias_gen
+* start-up boost off, as in RUN
+xbias iref pd pdb 0 range0 range1 vbn vbc vpre vswh vswl avdd dvddx 0 bias_gen
 
 * low-swing rails to each driver through current probes
 vmha vswh vswha 0

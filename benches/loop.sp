@@ -17,7 +17,8 @@ vrange1 range1 0 {dvdd}
 vpre pre 0 0
 vsmp smp 0 {dvdd}
 
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+* start-up boost off, as in RUN
+xbias iref pd pdb 0 range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xref vbn vbc pd pdb pre cal avdd 0 cal_ref
 * wire
 cwire cal 0 {cbus}

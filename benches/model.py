@@ -76,7 +76,7 @@ vpd pd 0 0
 vpdb pdb 0 {dvdd}
 vrange0 range0 0 {dvdd}
 vrange1 range1 0 {dvdd}
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+xbias iref pd pdb 0 range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 """
 
 

@@ -11,9 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
 POWER = {"VPWR": "VDDL", "VPB": "VDDL", "VGND": "VSS", "VNB": "VSS"}
-CORE_PINS = """AVDD DVDD VSS IREF CLK EN RANGE0 RANGE1 IOUTP IOUTN
+CORE_PINS = """AVDD DVDD VSS IREF CLK EN RSEL0 RSEL1 BST IOUTP IOUTN
 DAT0..15 CAL0..15 SMP0..15 LSB0..3 PRE VDDL RESETN"""
-LOGIC_OUTPUTS = "DAT0..15 CAL0..15 SMP0..15 LSB0..3 PRE"
+LOGIC_OUTPUTS = "DAT0..15 CAL0..15 SMP0..15 LSB0..3 PRE BOOST RSEL0 RSEL1"
 
 # EN is high for a short while first, so the core enters power-down from operation
 EN_HIGH = (20e-9, 220e-9)
@@ -109,7 +109,7 @@ def logic_subcircuit(netlist, folder):
 def deck(folder, pins):
     core = expand(CORE_PINS)
     logic = {"CLK": "clk", "RESETN": "resetn", "RANGE_SEL0": "range0", "RANGE_SEL1": "range1", "READY": "ready",
-             **{f"D{k}": "0" for k in range(8)}}
+             "BOOST": "bst", **{f"D{k}": "0" for k in range(8)}}
     logic_nodes = [logic.get(pin, pin.lower()) for pin in pins]
     core_nodes = [pin.lower() if pin not in ("VSS", "VDDL") else {"VSS": "0", "VDDL": "vddl"}[pin] for pin in core]
     start, end = EN_HIGH

@@ -75,20 +75,23 @@ rgrid grid 0 1k
 ain [ dcode dcode dcode dcode dcode dcode dcode dcode range1 range0 resetn clk ]
 + [qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 qrange1 qrange0 qresetn qclk] tologic
 alogic [ qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 qrange1 qrange0 qresetn qclk ]
-+ [ lready lpre llsb3 llsb2 llsb1 llsb0 lsmp15 lsmp14 lsmp13 lsmp12 lsmp11 lsmp10 lsmp9 lsmp8 lsmp7
++ [ lready lpre lboost lrsel1 lrsel0 llsb3 llsb2 llsb1 llsb0 lsmp15 lsmp14 lsmp13 lsmp12 lsmp11 lsmp10 lsmp9 lsmp8 lsmp7
 + lsmp6 lsmp5 lsmp4 lsmp3 lsmp2 lsmp1 lsmp0 lcal15 lcal14 lcal13 lcal12 lcal11 lcal10 lcal9 lcal8
 + lcal7 lcal6 lcal5 lcal4 lcal3 lcal2 lcal1 lcal0 ldat15 ldat14 ldat13 ldat12 ldat11 ldat10 ldat9
 + ldat8 ldat7 ldat6 ldat5 ldat4 ldat3 ldat2 ldat1 ldat0 ] rinsetrim
-aout [ lready lpre llsb3 llsb2 llsb1 llsb0 lsmp15 lsmp14 lsmp13 lsmp12 lsmp11 lsmp10 lsmp9 lsmp8
+aout [ lready lpre lboost lrsel1 lrsel0 llsb3 llsb2 llsb1 llsb0 lsmp15 lsmp14 lsmp13 lsmp12 lsmp11 lsmp10 lsmp9 lsmp8
 + lsmp7 lsmp6 lsmp5 lsmp4 lsmp3 lsmp2 lsmp1 lsmp0 lcal15 lcal14 lcal13 lcal12 lcal11 lcal10 lcal9
 + lcal8 lcal7 lcal6 lcal5 lcal4 lcal3 lcal2 lcal1 lcal0 ldat15 ldat14 ldat13 ldat12 ldat11 ldat10
 + ldat9 ldat8 ldat7 ldat6 ldat5 ldat4 ldat3 ldat2 ldat1 ldat0 ]
-+ [ bready bpre blsb3 blsb2 blsb1 blsb0 bsmp15 bsmp14 bsmp13 bsmp12 bsmp11 bsmp10 bsmp9 bsmp8 bsmp7
++ [ bready bpre bboost brsel1 brsel0 blsb3 blsb2 blsb1 blsb0 bsmp15 bsmp14 bsmp13 bsmp12 bsmp11 bsmp10 bsmp9 bsmp8 bsmp7
 + bsmp6 bsmp5 bsmp4 bsmp3 bsmp2 bsmp1 bsmp0 bcal15 bcal14 bcal13 bcal12 bcal11 bcal10 bcal9 bcal8
 + bcal7 bcal6 bcal5 bcal4 bcal3 bcal2 bcal1 bcal0 bdat15 bdat14 bdat13 bdat12 bdat11 bdat10 bdat9
 + bdat8 bdat7 bdat6 bdat5 bdat4 bdat3 bdat2 bdat1 bdat0 ] fromlogic
 rbready bready ready 1k
 rbpre bpre pre 1k
+rbboost bboost bst 1k
+rbrsel1 brsel1 rsel1 1k
+rbrsel0 brsel0 rsel0 1k
 rblsb3 blsb3 lsb3 1k
 rblsb2 blsb2 lsb2 1k
 rblsb1 blsb1 lsb1 1k
@@ -142,8 +145,8 @@ rbdat2 bdat2 dat2 1k
 rbdat1 bdat1 dat1 1k
 rbdat0 bdat0 dat0 1k
 
-xcore avdd dvdd 0 iref clk en range0 range1 ioutp ioutn dat0 dat1 dat2 dat3 dat4 dat5 dat6 dat7 dat8
-+ dat9 dat10 dat11 dat12 dat13 dat14 dat15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10
+xcore avdd dvdd 0 iref clk en rsel0 rsel1 bst ioutp ioutn dat0 dat1 dat2 dat3 dat4 dat5 dat6 dat7
++ dat8 dat9 dat10 dat11 dat12 dat13 dat14 dat15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10
 + cal11 cal12 cal13 cal14 cal15 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12
 + smp13 smp14 smp15 lsb0 lsb1 lsb2 lsb3 pre vddl resetn rinsetrim_core
 * the logic's rail load and the tile inputs

@@ -1,4 +1,4 @@
-.subckt bias_gen IREF PD PDB RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS
+.subckt bias_gen IREF PD PDB BST RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS
 
 * range decode, segment enables on DVDD
 * en5 = not (pd or (r1 and r0)), en6 = not (pd or r1), en78 = not (pd or r1 or r0)

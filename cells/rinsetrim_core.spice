@@ -1,5 +1,5 @@
-.subckt rinsetrim_core AVDD DVDD VSS IREF CLK EN RANGE0 RANGE1 IOUTP IOUTN DAT0 DAT1 DAT2 DAT3 DAT4
-+ DAT5 DAT6 DAT7 DAT8 DAT9 DAT10 DAT11 DAT12 DAT13 DAT14 DAT15 CAL0 CAL1 CAL2 CAL3 CAL4 CAL5 CAL6
+.subckt rinsetrim_core AVDD DVDD VSS IREF CLK EN RSEL0 RSEL1 BST IOUTP IOUTN DAT0 DAT1 DAT2 DAT3
++ DAT4 DAT5 DAT6 DAT7 DAT8 DAT9 DAT10 DAT11 DAT12 DAT13 DAT14 DAT15 CAL0 CAL1 CAL2 CAL3 CAL4 CAL5 CAL6
 + CAL7 CAL8 CAL9 CAL10 CAL11 CAL12 CAL13 CAL14 CAL15 SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 SMP8
 + SMP9 SMP10 SMP11 SMP12 SMP13 SMP14 SMP15 LSB0 LSB1 LSB2 LSB3 PRE VDDL RESETN
 
@@ -7,7 +7,7 @@
 xpower CLK EN CLKB PD PDB VDDL RESETN DVDD VSS power_ctl
 
 * bias and reference
-xbias IREF PD PDB RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS bias_gen
+xbias IREF PD PDB BST RSEL0 RSEL1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS bias_gen
 xref VBN VBC PD PDB PRE CAL AVDD VSS cal_ref
 
 * calibrated msb array

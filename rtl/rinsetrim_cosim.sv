@@ -5,13 +5,14 @@
 // In the deck both vectors are listed most significant bit first.
 module rinsetrim_cosim (
     input  logic [11:0] pins,
-    output logic [26:0] drive_a,
-    output logic [26:0] drive_b
+    output logic [28:0] drive_a,
+    output logic [27:0] drive_b
 );
 
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
     rinsetrim_logic logic_core (
         .clk       (pins[0]),
@@ -23,10 +24,12 @@ module rinsetrim_cosim (
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
-    assign drive_a = {ready, pre, lsb, smp, cal[15:11]};
-    assign drive_b = {cal[10:0], dat};
+    assign drive_a = {ready, pre, boost, rsel, lsb, smp, cal[15:12]};
+    assign drive_b = {cal[11:0], dat};
 
 endmodule

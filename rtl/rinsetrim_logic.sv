@@ -10,7 +10,9 @@ module rinsetrim_logic (
     output logic [15:0] smp,
     output logic [3:0]  lsb,
     output logic        pre,
-    output logic        ready
+    output logic        ready,
+    output logic        boost,
+    output logic [1:0]  rsel
 );
 
     logic       reset_sync;
@@ -49,7 +51,9 @@ module rinsetrim_logic (
         .calibrating   (calibrating),
         .sample        (sample),
         .pre           (pre),
-        .ready         (ready)
+        .ready         (ready),
+        .boost         (boost),
+        .range_used    (rsel)
     );
 
     rinsetrim_decode decode (

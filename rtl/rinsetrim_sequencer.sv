@@ -12,12 +12,13 @@ module rinsetrim_sequencer
     output logic       calibrating,
     output logic       sample,
     output logic       pre,
-    output logic       ready
+    output logic       ready,
+    output logic       boost,
+    output logic [1:0] range_used
 );
 
     state_t     state, state_next;
     logic [5:0] count;
-    logic [1:0] range_used;
     logic [5:0] wake_last;
     logic       slot_end;
     logic       sample_end;
@@ -63,6 +64,7 @@ module rinsetrim_sequencer
             range_used <= 2'd3;
             sample     <= 1'b0;
             pre        <= 1'b1;
+            boost      <= 1'b1;
         end else begin
             state      <= state_next;
             range_used <= range_now;
@@ -79,6 +81,9 @@ module rinsetrim_sequencer
 
             // the dump stays on through the first WAKE clock, until the drivers have connected cell 0
             pre <= !(calibrating && state_next != BIAS);
+
+            // bias_gen's start-up boost, on through BIAS and again on a restart
+            boost <= (state_next == BIAS);
         end
     end
 

@@ -89,10 +89,10 @@ def test_gate_netlist_with_delays(tmp_path, gates, seed):
 
 
 # Yosys may re-encode a state register that drives no port, so the netlist is checked as well as the RTL
-@pytest.mark.parametrize("output", ["ready", "pre"])
+@pytest.mark.parametrize("output", ["ready", "pre", "boost", "rsel[0]", "rsel[1]"])
 def test_output_straight_from_flip_flop(gates, output):
     flops = re.findall(r"(?s)sky130_fd_sc_hd__df\w+ \S+ \((.*?)\);", gates)
-    assert any(re.search(rf"\.Q\({output}\)", pins) for pins in flops), f"{output} is not a flip-flop output"
+    assert any(re.search(rf"\.Q\({re.escape(output)}\)", pins) for pins in flops), f"{output} is not a flip-flop output"
 
 
 def test_synthesised_size(tmp_path):

@@ -19,6 +19,6 @@ set_false_path -from [get_ports resetn]
 set_output_delay 0.8 -clock clk -clock_fall [get_ports {dat[*] cal[*] lsb[*]}]
 set_output_delay 0 -clock clk -clock_fall -min [get_ports {dat[*] cal[*] lsb[*]}]
 
-# the sample switches, the bus dump and READY are not retimed
-set_output_delay 1 -clock clk [get_ports {smp[*] pre ready}]
-set_output_delay 0 -clock clk -min [get_ports {smp[*] pre ready}]
+# the sample switches, the bus dump, READY and bias_gen's boost and range are not retimed
+set_output_delay 1 -clock clk [get_ports {smp[*] pre ready boost rsel[*]}]
+set_output_delay 0 -clock clk -min [get_ports {smp[*] pre ready boost rsel[*]}]

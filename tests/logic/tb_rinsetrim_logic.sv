@@ -12,7 +12,8 @@ module tb_rinsetrim_logic;
     logic [7:0]  d = 8'd0;
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
     int checks = 0;
     int errors = 0;
@@ -27,7 +28,9 @@ module tb_rinsetrim_logic;
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
@@ -40,12 +43,12 @@ module tb_rinsetrim_logic;
     // no unknown output once reset has been asserted and the gates have settled
     logic reset_seen = 1'b0;
     always @(negedge resetn) reset_seen <= #SETTLE 1'b1;
-    always @(dat, cal, smp, lsb, pre, ready, posedge clk) begin
+    always @(dat, cal, smp, lsb, pre, ready, boost, rsel, posedge clk) begin
         #0.001;
         if (reset_seen) begin
             checks++;
-            if ((^{dat, cal, smp, lsb, pre, ready}) === 1'bx)
-                fail($sformatf("unknown output %b", {dat, cal, smp, lsb, pre, ready}));
+            if ((^{dat, cal, smp, lsb, pre, ready, boost, rsel}) === 1'bx)
+                fail($sformatf("unknown output %b", {dat, cal, smp, lsb, pre, ready, boost, rsel}));
         end
     end
 

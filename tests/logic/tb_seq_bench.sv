@@ -16,7 +16,8 @@ module tb_seq_bench;
     logic [7:0]  d = 8'd0;
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
     int clocks = 0;
     int checks = 0;
@@ -33,7 +34,9 @@ module tb_seq_bench;
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
@@ -137,6 +140,10 @@ module tb_seq_bench;
         return phase == OFF || phase == BIAS || (phase == WAKE && active_cell == 0 && slot_clock == 0);
     endfunction
 
+    function automatic logic expected_boost();
+        return phase == OFF || phase == BIAS;
+    endfunction
+
     function automatic string phase_name(input phase_t value);
         case (value)
             OFF:     return "OFF";
@@ -147,16 +154,18 @@ module tb_seq_bench;
     endfunction
 
     task automatic compare(input string where);
-        logic [53:0] want, seen;
-        want = {expected_dat(), expected_cal(), expected_smp(), code[3:0], expected_pre(), logic'(phase == RUN)};
-        seen = {dat, cal, smp, lsb, pre, ready};
+        logic [56:0] want, seen;
+        want = {expected_dat(), expected_cal(), expected_smp(), code[3:0], expected_pre(), logic'(phase == RUN),
+                expected_boost(), range_applied};
+        seen = {dat, cal, smp, lsb, pre, ready, boost, rsel};
         checks++;
         if (seen !== want) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %0t %s: %s clock %0d of cell %0d, DAT %h/%h CAL %h/%h SMP %h/%h LSB %h/%h PRE %b/%b READY %b/%b",
-                         $time, where, phase_name(phase), slot_clock, active_cell, dat, want[53:38], cal, want[37:22], smp, want[21:6],
-                         lsb, want[5:2], pre, want[1], ready, want[0]);
+                $display({"FAIL %0t %s: %s clock %0d of cell %0d, DAT %h/%h CAL %h/%h SMP %h/%h LSB %h/%h PRE %b/%b ",
+                          "READY %b/%b BOOST %b/%b RSEL %0d/%0d"},
+                         $time, where, phase_name(phase), slot_clock, active_cell, dat, want[56:41], cal, want[40:25], smp,
+                         want[24:9], lsb, want[8:5], pre, want[4], ready, want[3], boost, want[2], rsel, want[1:0]);
         end
     endtask
 

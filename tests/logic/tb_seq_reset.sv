@@ -11,9 +11,10 @@ module tb_seq_reset;
     logic [7:0]  d = 8'bx;
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
-    logic [53:0] unknown = '0;
+    logic [56:0] unknown = '0;
     logic        armed = 1'b0;
     int          checks = 0;
 
@@ -27,26 +28,28 @@ module tb_seq_reset;
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
     // every output bit that is ever X or Z once reset has been asserted
     task automatic check(input string where);
-        logic [53:0] outputs = {dat, cal, smp, lsb, pre, ready};
+        logic [56:0] outputs = {dat, cal, smp, lsb, pre, ready, boost, rsel};
         checks++;
-        for (int k = 0; k < 54; k++) begin
+        for (int k = 0; k < 57; k++) begin
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1 && !unknown[k]) begin
                 unknown[k] = 1'b1;
-                $display("UNKNOWN %0t %s: output bit %0d of {dat, cal, smp, lsb, pre, ready} is %b", $time, where, k,
+                $display("UNKNOWN %0t %s: output bit %0d of {dat, cal, smp, lsb, pre, ready, boost, rsel} is %b", $time, where, k,
                          outputs[k]);
             end
         end
     endtask
 
     always @(negedge clk) if (armed) check("clock low");
-    always @(dat, cal, smp, lsb, pre, ready) if (armed) #0.5 check("output change");
+    always @(dat, cal, smp, lsb, pre, ready, boost, rsel) if (armed) #0.5 check("output change");
 
     initial begin
         // EN low with the inputs and the registers still unknown

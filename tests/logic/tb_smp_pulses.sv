@@ -10,7 +10,8 @@ module tb_smp_pulses;
     logic [7:0]  d = 8'd0;
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
     string   sdf_file;
     int      seed = 11;
@@ -32,7 +33,9 @@ module tb_smp_pulses;
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
     initial begin
@@ -89,11 +92,11 @@ module tb_smp_pulses;
     always @(posedge clk) clock_rise = $realtime;
     always @(dat) if (resetn === 1'b1 && $realtime - clock_rise > latest_dat) latest_dat = $realtime - clock_rise;
 
-    logic [53:0] outputs;
+    logic [56:0] outputs;
     always @(negedge clk) begin
-        outputs = {dat, cal, smp, lsb, pre, ready};
+        outputs = {dat, cal, smp, lsb, pre, ready, boost, rsel};
         if (resetn === 1'b1) begin
-            for (int k = 0; k < 54; k++) begin
+            for (int k = 0; k < 57; k++) begin
                 if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
                     unknown++;
                     break;
