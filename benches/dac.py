@@ -106,7 +106,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
         lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, 3e-9, dvdd)})")
     pins = " ".join([f"d{bit}" for bit in range(7, -1, -1)] + ["range1", "range0", "resetn", "clk"])
     digital_pins = " ".join(f"q{name}" for name in pins.split())
-    outputs = (["ready", "pre"] + [f"lsb{k}" for k in range(3, -1, -1)] + [f"smp{j}" for j in range(15, -1, -1)]
+    outputs = (["ready", "pre", "bst", "rsel1", "rsel0"] + [f"lsb{k}" for k in range(3, -1, -1)] + [f"smp{j}" for j in range(15, -1, -1)]
                + [f"cal{j}" for j in range(15, -1, -1)] + [f"dat{j}" for j in range(15, -1, -1)])
     lines += [
         "",
@@ -119,7 +119,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
         f"aout [{' '.join('l' + name for name in outputs)}] [{' '.join('b' + name for name in outputs)}] fromlogic",
     ]
     lines += [f"rb{name} b{name} {name} 1k" for name in outputs]
-    core = (["avdd", "dvdd", "0", "iref", "clk", "en", "range0", "range1", "ioutp", "ioutn"]
+    core = (["avdd", "dvdd", "0", "iref", "clk", "en", "rsel0", "rsel1", "bst", "ioutp", "ioutn"]
             + [f"dat{j}" for j in range(16)] + [f"cal{j}" for j in range(16)] + [f"smp{j}" for j in range(16)]
             + [f"lsb{k}" for k in range(4)] + ["pre", "vddl", "resetn"])
     lines += [
