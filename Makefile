@@ -5,15 +5,20 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := rinsetrim_pkg rinsetrim_reset_sync rinsetrim_input_reg rinsetrim_sequencer rinsetrim_decode rinsetrim_logic
 LOGIC_SOURCES := $(addprefix rtl/,$(addsuffix .sv,$(LOGIC)))
 
-.PHONY: all logic cosim layout crossings ranges datasheet-plots datasheet-tables review-r4 review-r7 review-c3c4 setup sim test pytest signoff clean
+.PHONY: all logic cosim sequence layout crossings ranges datasheet-plots datasheet-tables review-r4 review-r7 review-c3c4 setup sim test pytest signoff clean
 
-all: cosim logic layout
+all: cosim logic sequence layout
 
 cosim: build/cosim/rinsetrim_cosim.vvp
 
 build/cosim/rinsetrim_cosim.vvp: $(LOGIC_SOURCES) rtl/rinsetrim_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+sequence: build/sequence/timing.spice
+
+build/sequence/timing.spice: rtl/rinsetrim_pkg.sv rinsetrim/sequence.py
+	$(PYTHON) -m rinsetrim.sequence --package $< --out $@
 
 logic: build/logic/rinsetrim_logic.v
 

@@ -1,11 +1,17 @@
 msb array calibrated in wake-length slots, then each cell measured alone
 
-.param tck=10n tr=100p tbias=100n
-* first slot 63 clocks after EN: two synchroniser stages, the step out of OFF and 60 clocks of BIAS
-.param twake=630n tslot=120n
+.include $ROOT/build/sequence/timing.spice
+
+* EN rises at 5 ns and clock n after it at n tck
+.param range=3
+.param tck=10n tr=100p
+.param slot_clocks={range == 0 ? wake_clocks0 : range == 1 ? wake_clocks1 : range == 2 ? wake_clocks2 : wake_clocks3}
+.param twake={first_slot_clock*tck} tslot={slot_clocks*tck} tsmp={(slot_clocks - 2)*tck}
+.param tbias={floor((first_slot_clock - 2)/3)*tck}
 .param tmeas={twake+16*tslot} tstep=20n
 .csparam twake={twake}
 .csparam tslot={tslot}
+.csparam tsmp={tsmp}
 .csparam tmeas={tmeas}
 .csparam tstep={tstep}
 .csparam tck={tck}
@@ -14,14 +20,14 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vrefsup refsup 0 {vdd}
 iref refsup iref 20u
-* range 3
-vrange range 0 {dvdd}
+vrange0 range0 0 {dvdd*(range - 2*floor(range/2))}
+vrange1 range1 0 {dvdd*floor(range/2)}
 
 * system pins
 ven eni 0 pwl(0 0 5n 0 {5n+tr} {dvdd})
 ren eni en 1k
 * CLK idles low and runs one cycle wherever a driver must retime DAT or CAL
-* the driver registers have no reset, so a cycle after EN and every 100 ns of BIAS loads them with DAT and CAL low
+* the driver registers have no reset, so a cycle after EN and three more in BIAS load them with DAT and CAL low
 vclk clki 0 pwl(0 0
 + {tck+0*tbias} 0 {tck+0*tbias+tr} {dvdd} {tck+0*tbias+tck/2} {dvdd} {tck+0*tbias+tck/2+tr} 0
 + {tck+1*tbias} 0 {tck+1*tbias+tr} {dvdd} {tck+1*tbias+tck/2} {dvdd} {tck+1*tbias+tck/2+tr} 0
@@ -104,38 +110,38 @@ rcal14 cali14 cal14 1k
 vcal15 cali15 0 pulse(0 {dvdd} {twake+15*tslot} {tr} {tr} {tslot-tr} 1)
 rcal15 cali15 cal15 1k
 
-* sample window, clocks 1 to 10 of the slot
-vsmp0 smpi0 0 pulse(0 {dvdd} {twake+0*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+* sample window, from clock 1 to the last but one of the slot
+vsmp0 smpi0 0 pulse(0 {dvdd} {twake+0*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp0 smpi0 smp0 1k
-vsmp1 smpi1 0 pulse(0 {dvdd} {twake+1*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp1 smpi1 0 pulse(0 {dvdd} {twake+1*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp1 smpi1 smp1 1k
-vsmp2 smpi2 0 pulse(0 {dvdd} {twake+2*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp2 smpi2 0 pulse(0 {dvdd} {twake+2*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp2 smpi2 smp2 1k
-vsmp3 smpi3 0 pulse(0 {dvdd} {twake+3*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp3 smpi3 0 pulse(0 {dvdd} {twake+3*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp3 smpi3 smp3 1k
-vsmp4 smpi4 0 pulse(0 {dvdd} {twake+4*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp4 smpi4 0 pulse(0 {dvdd} {twake+4*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp4 smpi4 smp4 1k
-vsmp5 smpi5 0 pulse(0 {dvdd} {twake+5*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp5 smpi5 0 pulse(0 {dvdd} {twake+5*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp5 smpi5 smp5 1k
-vsmp6 smpi6 0 pulse(0 {dvdd} {twake+6*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp6 smpi6 0 pulse(0 {dvdd} {twake+6*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp6 smpi6 smp6 1k
-vsmp7 smpi7 0 pulse(0 {dvdd} {twake+7*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp7 smpi7 0 pulse(0 {dvdd} {twake+7*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp7 smpi7 smp7 1k
-vsmp8 smpi8 0 pulse(0 {dvdd} {twake+8*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp8 smpi8 0 pulse(0 {dvdd} {twake+8*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp8 smpi8 smp8 1k
-vsmp9 smpi9 0 pulse(0 {dvdd} {twake+9*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp9 smpi9 0 pulse(0 {dvdd} {twake+9*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp9 smpi9 smp9 1k
-vsmp10 smpi10 0 pulse(0 {dvdd} {twake+10*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp10 smpi10 0 pulse(0 {dvdd} {twake+10*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp10 smpi10 smp10 1k
-vsmp11 smpi11 0 pulse(0 {dvdd} {twake+11*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp11 smpi11 0 pulse(0 {dvdd} {twake+11*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp11 smpi11 smp11 1k
-vsmp12 smpi12 0 pulse(0 {dvdd} {twake+12*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp12 smpi12 0 pulse(0 {dvdd} {twake+12*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp12 smpi12 smp12 1k
-vsmp13 smpi13 0 pulse(0 {dvdd} {twake+13*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp13 smpi13 0 pulse(0 {dvdd} {twake+13*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp13 smpi13 smp13 1k
-vsmp14 smpi14 0 pulse(0 {dvdd} {twake+14*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp14 smpi14 0 pulse(0 {dvdd} {twake+14*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp14 smpi14 smp14 1k
-vsmp15 smpi15 0 pulse(0 {dvdd} {twake+15*tslot+tck} {tr} {tr} {10*tck-tr} 1)
+vsmp15 smpi15 0 pulse(0 {dvdd} {twake+15*tslot+tck} {tr} {tr} {tsmp-tr} 1)
 rsmp15 smpi15 smp15 1k
 
 * one cell at a time on OUTP, after a step with all of them on OUTN
@@ -173,7 +179,7 @@ vdat15 dati15 0 pulse(0 {dvdd} {tmeas+16*tstep} {tr} {tr} {tstep-tr} 1)
 rdat15 dati15 dat15 1k
 
 xpower clk en clkb pd pdb vddl resetn dvdd 0 power_ctl
-xbias iref pd pdb bst range range vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+xbias iref pd pdb bst range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xref vbn vbc pd pdb pre calref avdd 0 cal_ref
 * cal_ref's current is read where it enters the bus, in the last clock of each sample window,
 * so it is the current that the cell under calibration was compared with
@@ -235,7 +241,7 @@ meas tran hold0_at_smp_v max v(xarray.xc0_hold) from=$&t1 to=$&t2
 * the reading of the last slot is the reference, because the bias lines may still move early
 * in the wake-up; ref_drift_lsb is the largest departure of an earlier slot from it
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let t2 = twake + $j*tslot + 11*tck
+  let t2 = twake + $j*tslot + tck + tsmp
   let t1 = t2 - tck
   meas tran iref$j avg vcalm#branch from=$&t1 to=$&t2
 end

@@ -11,19 +11,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rinsetrim import waveform  # noqa: E402
+from rinsetrim import sequence, waveform  # noqa: E402
 
 PERIOD = 10e-9
 EDGE = 100e-12
 EN_RISE = 5e-9
-BIAS_LOADS = [1, 11, 21, 31]
 STEP = 20e-9
 CELLS = 16
-RUN_SLOT_CLOCKS = 25
 SEED = 23
 CALIBRATED_LSB = 1.0
-# READY comes 255 clocks after EN at RANGE 3, so this covers it and a whole rotation
-TRACE_EDGES = 800
+
+# four driver loads spread over BIAS, the logic at RANGE 3, and a trace to the end of a RUN rotation
+TIMING = sequence.load()
+BIAS_LOADS = [1 + k * ((TIMING.first_slot_clock - 2) // 3) for k in range(4)]
+RUN_SLOT_CLOCKS = TIMING.run_clocks
+TRACE_EDGES = TIMING.ready_clock(3) + CELLS * RUN_SLOT_CLOCKS + 20
 
 LOGIC = ["rinsetrim_pkg", "rinsetrim_reset_sync", "rinsetrim_input_reg", "rinsetrim_sequencer", "rinsetrim_decode",
          "rinsetrim_logic"]

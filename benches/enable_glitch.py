@@ -12,14 +12,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import dac  # noqa: E402
-from rinsetrim import waveform  # noqa: E402
+from rinsetrim import sequence, waveform  # noqa: E402
 
 PERIOD = dac.PERIOD
 FIRST_EDGE = dac.FIRST_EDGE
-STOP_AFTER = 280
-RESTART_AT = 290
-EN_FALL = 2.845e-6
 EN_LOW = 50e-9
+
+# CLK stops 17 clocks after READY at RANGE 3 and EN falls 20 ns after its last falling edge
+READY_INDEX = round((dac.EN_RISE - FIRST_EDGE) / PERIOD) + sequence.load().ready_clock(3)
+STOP_AFTER = READY_INDEX + 17
+RESTART_AT = STOP_AFTER + 10
+EN_FALL = FIRST_EDGE + STOP_AFTER * PERIOD + PERIOD / 2 + 20e-9
 SAVED = ["outn_minus_outp", "ready"]
 
 

@@ -12,8 +12,10 @@ iref avdd iref 20u
 
 vpd pd 0 0
 vpdb pdb 0 {dvdd}
-vrange0 range0 0 {dvdd}
-vrange1 range1 0 {dvdd}
+* RANGE 3 unless swept
+.param range=3
+vrange0 range0 0 {dvdd*(range - 2*floor(range/2))}
+vrange1 range1 0 {dvdd*floor(range/2)}
 vpre pre 0 0
 vsmp smp 0 {dvdd}
 

@@ -12,13 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rinsetrim import model  # noqa: E402
+from rinsetrim import model, sequence  # noqa: E402
 
 CELLS = 8
 SEGMENTS = 4
 REFERENCES = 8
-SLOT = 250e-9
 CLOCK = 10e-9
+TIMING = sequence.load()
+SLOT = TIMING.run_clocks * CLOCK
+# SMP falls on the edge after the window's last clock
+SAMPLE_END = (TIMING.run_sample_last + 1) * CLOCK
 PRESET_END = 1000e-9
 HOLD = 2e-6
 EDGE = 100e-12
@@ -108,7 +111,7 @@ def cell_deck(vdd, dvdd, header, netlist):
         start = slot_start[cell]
         # the ninth cell only keeps the bus loaded after the last slot
         calibrate = (start - 15e-9, slot_start[cell + 1] - 15e-9) if cell < CELLS else (start - 15e-9, stop)
-        sample = (start + CLOCK, start + 23 * CLOCK)
+        sample = (start + CLOCK, start + SAMPLE_END)
         lines += [
             f"vd{cell} di{cell} 0 {dvdd if cell < CELLS else 0}",
             f"rd{cell} di{cell} d{cell} 1k",
@@ -128,7 +131,7 @@ def cell_deck(vdd, dvdd, header, netlist):
         start, back = slot_start[cell], slot_start[cell + 1]
         lines += [
             f"meas tran raw{cell} avg i(vop{cell}) from={ns(PRESET_END - 40e-9)} to={ns(PRESET_END - 10e-9)}",
-            f"meas tran ref{cell} avg i(vprobe) from={ns(start + 22 * CLOCK)} to={ns(start + 23 * CLOCK)}",
+            f"meas tran ref{cell} avg i(vprobe) from={ns(start + SAMPLE_END - CLOCK)} to={ns(start + SAMPLE_END)}",
             f"meas tran start{cell} avg i(vop{cell}) from={ns(back + 20e-9)} to={ns(back + 40e-9)}",
             f"meas tran end{cell} avg i(vop{cell}) from={ns(stop - 30e-9)} to={ns(stop - 10e-9)}",
         ]

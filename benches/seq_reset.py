@@ -53,7 +53,9 @@ def main():
         fail(f"the cell models are missing from {CELL_MODELS}")
     run(["yosys", "-q", "-c", "flow/synth.tcl"], work / "synth.log", cwd=ROOT,
         env=os.environ | {"SYNTH_OUT": str(work), "TMPDIR": "/tmp"})
-    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", work / "rinsetrim_logic.v"]
+    # the testbench takes its lengths from the package
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", ROOT / "rtl/rinsetrim_pkg.sv",
+              work / "rinsetrim_logic.v"]
     netlist = unknown_outputs(work, "netlist", models, ["-DFUNCTIONAL", "-DUNIT_DELAY="])
 
     print(f"unknown_outputs = {rtl + netlist}")

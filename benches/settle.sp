@@ -7,7 +7,17 @@ rinsetrim-dac full-scale step settling
 * which time is counted.
 
 .include $ROOT/cells/rinsetrim_core.spice
+.include $ROOT/build/sequence/timing.spice
 
+* EN rises at 103 ns and clock n after it at 100 ns + n tck. Each step is registered on clock 1
+* of a WAKE slot and held to the end of that slot.
+.param tck=10n tslot={wake_clocks3*tck}
+.param tfirst={100n + first_slot_clock*tck}
+.param tup={tfirst + tslot + tck} tdown={tup + tslot} tstop={tdown + tslot - tck}
+.csparam tup={tup}
+.csparam tdown={tdown}
+.csparam tslot={tslot}
+.csparam tstop={tstop}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -22,50 +32,49 @@ ren enpin en 1k
 vrange rangepin 0 {dvdd}
 rrange0 rangepin range0 1k
 rrange1 rangepin range1 1k
-* code 255 registered at 860 ns, code 0 at 980 ns
-vcode dcode 0 pwl(0 0 852.95n 0 853.05n {dvdd} 972.95n {dvdd} 973.05n 0)
+* code 255 registered at tup, code 0 at tdown
+vcode dcode 0 pwl(0 0 {tup-7.05n} 0 {tup-6.95n} {dvdd} {tdown-7.05n} {dvdd} {tdown-6.95n} 0)
 
 * time points every 0.1 ns through both steps and a longer maximum step elsewhere, because a
 * 0.1 ns maximum step over the whole run costs two and a half times as much
-vgrid grid 0 pwl(0 0
-+ 860.0n 0 860.1n 1m 860.2n 0 860.3n 1m 860.4n 0 860.5n 1m 860.6n 0 860.7n 1m
-+ 860.8n 0 860.9n 1m 861.0n 0 861.1n 1m 861.2n 0 861.3n 1m 861.4n 0 861.5n 1m
-+ 861.6n 0 861.7n 1m 861.8n 0 861.9n 1m 862.0n 0 862.1n 1m 862.2n 0 862.3n 1m
-+ 862.4n 0 862.5n 1m 862.6n 0 862.7n 1m 862.8n 0 862.9n 1m 863.0n 0 863.1n 1m
-+ 863.2n 0 863.3n 1m 863.4n 0 863.5n 1m 863.6n 0 863.7n 1m 863.8n 0 863.9n 1m
-+ 864.0n 0 864.1n 1m 864.2n 0 864.3n 1m 864.4n 0 864.5n 1m 864.6n 0 864.7n 1m
-+ 864.8n 0 864.9n 1m 865.0n 0 865.1n 1m 865.2n 0 865.3n 1m 865.4n 0 865.5n 1m
-+ 865.6n 0 865.7n 1m 865.8n 0 865.9n 1m 866.0n 0 866.1n 1m 866.2n 0 866.3n 1m
-+ 866.4n 0 866.5n 1m 866.6n 0 866.7n 1m 866.8n 0 866.9n 1m 867.0n 0 867.1n 1m
-+ 867.2n 0 867.3n 1m 867.4n 0 867.5n 1m 867.6n 0 867.7n 1m 867.8n 0 867.9n 1m
-+ 868.0n 0 868.1n 1m 868.2n 0 868.3n 1m 868.4n 0 868.5n 1m 868.6n 0 868.7n 1m
-+ 868.8n 0 868.9n 1m 869.0n 0 869.1n 1m 869.2n 0 869.3n 1m 869.4n 0 869.5n 1m
-+ 869.6n 0 869.7n 1m 869.8n 0 869.9n 1m 870.0n 0 870.1n 1m 870.2n 0 870.3n 1m
-+ 870.4n 0 870.5n 1m 870.6n 0 870.7n 1m 870.8n 0 870.9n 1m 871.0n 0 871.1n 1m
-+ 871.2n 0 871.3n 1m 871.4n 0 871.5n 1m 871.6n 0 871.7n 1m 871.8n 0 871.9n 1m
-+ 872.0n 0 872.1n 1m 872.2n 0 872.3n 1m 872.4n 0 872.5n 1m 872.6n 0 872.7n 1m
-+ 872.8n 0 872.9n 1m 873.0n 0 873.1n 1m 873.2n 0 873.3n 1m 873.4n 0 873.5n 1m
-+ 873.6n 0 873.7n 1m 873.8n 0 873.9n 1m 874.0n 0 874.1n 1m 874.2n 0 874.3n 1m
-+ 874.4n 0 874.5n 1m 874.6n 0 874.7n 1m 874.8n 0 874.9n 1m 875.0n 0 980.0n 0
-+ 980.1n 1m 980.2n 0 980.3n 1m 980.4n 0 980.5n 1m 980.6n 0 980.7n 1m 980.8n 0
-+ 980.9n 1m 981.0n 0 981.1n 1m 981.2n 0 981.3n 1m 981.4n 0 981.5n 1m 981.6n 0
-+ 981.7n 1m 981.8n 0 981.9n 1m 982.0n 0 982.1n 1m 982.2n 0 982.3n 1m 982.4n 0
-+ 982.5n 1m 982.6n 0 982.7n 1m 982.8n 0 982.9n 1m 983.0n 0 983.1n 1m 983.2n 0
-+ 983.3n 1m 983.4n 0 983.5n 1m 983.6n 0 983.7n 1m 983.8n 0 983.9n 1m 984.0n 0
-+ 984.1n 1m 984.2n 0 984.3n 1m 984.4n 0 984.5n 1m 984.6n 0 984.7n 1m 984.8n 0
-+ 984.9n 1m 985.0n 0 985.1n 1m 985.2n 0 985.3n 1m 985.4n 0 985.5n 1m 985.6n 0
-+ 985.7n 1m 985.8n 0 985.9n 1m 986.0n 0 986.1n 1m 986.2n 0 986.3n 1m 986.4n 0
-+ 986.5n 1m 986.6n 0 986.7n 1m 986.8n 0 986.9n 1m 987.0n 0 987.1n 1m 987.2n 0
-+ 987.3n 1m 987.4n 0 987.5n 1m 987.6n 0 987.7n 1m 987.8n 0 987.9n 1m 988.0n 0
-+ 988.1n 1m 988.2n 0 988.3n 1m 988.4n 0 988.5n 1m 988.6n 0 988.7n 1m 988.8n 0
-+ 988.9n 1m 989.0n 0 989.1n 1m 989.2n 0 989.3n 1m 989.4n 0 989.5n 1m 989.6n 0
-+ 989.7n 1m 989.8n 0 989.9n 1m 990.0n 0 990.1n 1m 990.2n 0 990.3n 1m 990.4n 0
-+ 990.5n 1m 990.6n 0 990.7n 1m 990.8n 0 990.9n 1m 991.0n 0 991.1n 1m 991.2n 0
-+ 991.3n 1m 991.4n 0 991.5n 1m 991.6n 0 991.7n 1m 991.8n 0 991.9n 1m 992.0n 0
-+ 992.1n 1m 992.2n 0 992.3n 1m 992.4n 0 992.5n 1m 992.6n 0 992.7n 1m 992.8n 0
-+ 992.9n 1m 993.0n 0 993.1n 1m 993.2n 0 993.3n 1m 993.4n 0 993.5n 1m 993.6n 0
-+ 993.7n 1m 993.8n 0 993.9n 1m 994.0n 0 994.1n 1m 994.2n 0 994.3n 1m 994.4n 0
-+ 994.5n 1m 994.6n 0 994.7n 1m 994.8n 0 994.9n 1m 995.0n 0)
+vgridup gridup 0 pwl(0.0n 0 0.1n 1m 0.2n 0 0.3n 1m 0.4n 0 0.5n 1m 0.6n 0 0.7n 1m
++ 0.8n 0 0.9n 1m 1.0n 0 1.1n 1m 1.2n 0 1.3n 1m 1.4n 0 1.5n 1m
++ 1.6n 0 1.7n 1m 1.8n 0 1.9n 1m 2.0n 0 2.1n 1m 2.2n 0 2.3n 1m
++ 2.4n 0 2.5n 1m 2.6n 0 2.7n 1m 2.8n 0 2.9n 1m 3.0n 0 3.1n 1m
++ 3.2n 0 3.3n 1m 3.4n 0 3.5n 1m 3.6n 0 3.7n 1m 3.8n 0 3.9n 1m
++ 4.0n 0 4.1n 1m 4.2n 0 4.3n 1m 4.4n 0 4.5n 1m 4.6n 0 4.7n 1m
++ 4.8n 0 4.9n 1m 5.0n 0 5.1n 1m 5.2n 0 5.3n 1m 5.4n 0 5.5n 1m
++ 5.6n 0 5.7n 1m 5.8n 0 5.9n 1m 6.0n 0 6.1n 1m 6.2n 0 6.3n 1m
++ 6.4n 0 6.5n 1m 6.6n 0 6.7n 1m 6.8n 0 6.9n 1m 7.0n 0 7.1n 1m
++ 7.2n 0 7.3n 1m 7.4n 0 7.5n 1m 7.6n 0 7.7n 1m 7.8n 0 7.9n 1m
++ 8.0n 0 8.1n 1m 8.2n 0 8.3n 1m 8.4n 0 8.5n 1m 8.6n 0 8.7n 1m
++ 8.8n 0 8.9n 1m 9.0n 0 9.1n 1m 9.2n 0 9.3n 1m 9.4n 0 9.5n 1m
++ 9.6n 0 9.7n 1m 9.8n 0 9.9n 1m 10.0n 0 10.1n 1m 10.2n 0 10.3n 1m
++ 10.4n 0 10.5n 1m 10.6n 0 10.7n 1m 10.8n 0 10.9n 1m 11.0n 0 11.1n 1m
++ 11.2n 0 11.3n 1m 11.4n 0 11.5n 1m 11.6n 0 11.7n 1m 11.8n 0 11.9n 1m
++ 12.0n 0 12.1n 1m 12.2n 0 12.3n 1m 12.4n 0 12.5n 1m 12.6n 0 12.7n 1m
++ 12.8n 0 12.9n 1m 13.0n 0 13.1n 1m 13.2n 0 13.3n 1m 13.4n 0 13.5n 1m
++ 13.6n 0 13.7n 1m 13.8n 0 13.9n 1m 14.0n 0 14.1n 1m 14.2n 0 14.3n 1m
++ 14.4n 0 14.5n 1m 14.6n 0 14.7n 1m 14.8n 0 14.9n 1m 15.0n 0) td={tup}
+vgriddown grid gridup pwl(0.0n 0 0.1n 1m 0.2n 0 0.3n 1m 0.4n 0 0.5n 1m 0.6n 0 0.7n 1m
++ 0.8n 0 0.9n 1m 1.0n 0 1.1n 1m 1.2n 0 1.3n 1m 1.4n 0 1.5n 1m
++ 1.6n 0 1.7n 1m 1.8n 0 1.9n 1m 2.0n 0 2.1n 1m 2.2n 0 2.3n 1m
++ 2.4n 0 2.5n 1m 2.6n 0 2.7n 1m 2.8n 0 2.9n 1m 3.0n 0 3.1n 1m
++ 3.2n 0 3.3n 1m 3.4n 0 3.5n 1m 3.6n 0 3.7n 1m 3.8n 0 3.9n 1m
++ 4.0n 0 4.1n 1m 4.2n 0 4.3n 1m 4.4n 0 4.5n 1m 4.6n 0 4.7n 1m
++ 4.8n 0 4.9n 1m 5.0n 0 5.1n 1m 5.2n 0 5.3n 1m 5.4n 0 5.5n 1m
++ 5.6n 0 5.7n 1m 5.8n 0 5.9n 1m 6.0n 0 6.1n 1m 6.2n 0 6.3n 1m
++ 6.4n 0 6.5n 1m 6.6n 0 6.7n 1m 6.8n 0 6.9n 1m 7.0n 0 7.1n 1m
++ 7.2n 0 7.3n 1m 7.4n 0 7.5n 1m 7.6n 0 7.7n 1m 7.8n 0 7.9n 1m
++ 8.0n 0 8.1n 1m 8.2n 0 8.3n 1m 8.4n 0 8.5n 1m 8.6n 0 8.7n 1m
++ 8.8n 0 8.9n 1m 9.0n 0 9.1n 1m 9.2n 0 9.3n 1m 9.4n 0 9.5n 1m
++ 9.6n 0 9.7n 1m 9.8n 0 9.9n 1m 10.0n 0 10.1n 1m 10.2n 0 10.3n 1m
++ 10.4n 0 10.5n 1m 10.6n 0 10.7n 1m 10.8n 0 10.9n 1m 11.0n 0 11.1n 1m
++ 11.2n 0 11.3n 1m 11.4n 0 11.5n 1m 11.6n 0 11.7n 1m 11.8n 0 11.9n 1m
++ 12.0n 0 12.1n 1m 12.2n 0 12.3n 1m 12.4n 0 12.5n 1m 12.6n 0 12.7n 1m
++ 12.8n 0 12.9n 1m 13.0n 0 13.1n 1m 13.2n 0 13.3n 1m 13.4n 0 13.5n 1m
++ 13.6n 0 13.7n 1m 13.8n 0 13.9n 1m 14.0n 0 14.1n 1m 14.2n 0 14.3n 1m
++ 14.4n 0 14.5n 1m 14.6n 0 14.7n 1m 14.8n 0 14.9n 1m 15.0n 0) td={tdown}
 rgrid grid 0 1k
 
 * logic in Icarus, behind bridges with 100 ps edges and 1 kOhm outputs
@@ -158,15 +167,17 @@ ctilen ioutn 0 0.5p
 .options klu xtrtol=7
 .control
 save v(ioutp) v(ioutn)
-tran 0.1n 1090n 0 2.5n
+tran 0.1n $&tstop 0 2.5n
 set wr_singlescale=false
 wrdata settle.wrdata v(ioutp) v(ioutn)
 
 * levels at the end of each hold, just ahead of the falling edge
-meas tran vp_high find v(ioutp) at=964.5n
-meas tran vn_high find v(ioutn) at=964.5n
-meas tran vp_low find v(ioutp) at=1084.5n
-meas tran vn_low find v(ioutn) at=1084.5n
+let high_at = tup + tslot - 15.5n
+let low_at = tdown + tslot - 15.5n
+meas tran vp_high find v(ioutp) at=$&high_at
+meas tran vn_high find v(ioutn) at=$&high_at
+meas tran vp_low find v(ioutp) at=$&low_at
+meas tran vn_low find v(ioutn) at=$&low_at
 let lsb_p = abs(vp_low - vp_high) / 255
 let lsb_n = abs(vn_high - vn_low) / 255
 
@@ -178,12 +189,16 @@ let err_p_down = abs(v(ioutp) - vp_low)
 let err_n_down = abs(v(ioutn) - vn_low)
 let band_p = lsb_p / 2
 let band_n = lsb_n / 2
+let up_start = tup + 5n
+let up_end = tup + 14.5n
+let down_start = tdown + 5n
+let down_end = tdown + 14.5n
 * last time point outside the band within each window, zero if none; a measure of the last crossing
 * fails when a side never enters the band
-let out_p_up = (err_p_up gt band_p) * (time ge 865n) * (time le 874.5n)
-let out_n_up = (err_n_up gt band_n) * (time ge 865n) * (time le 874.5n)
-let out_p_down = (err_p_down gt band_p) * (time ge 985n) * (time le 994.5n)
-let out_n_down = (err_n_down gt band_n) * (time ge 985n) * (time le 994.5n)
+let out_p_up = (err_p_up gt band_p) * (time ge up_start) * (time le up_end)
+let out_n_up = (err_n_up gt band_n) * (time ge up_start) * (time le up_end)
+let out_p_down = (err_p_down gt band_p) * (time ge down_start) * (time le down_end)
+let out_n_down = (err_n_down gt band_n) * (time ge down_start) * (time le down_end)
 let tp_up = vecmax(out_p_up * time)
 let tn_up = vecmax(out_n_up * time)
 let tp_down = vecmax(out_p_down * time)
@@ -191,20 +206,20 @@ let tn_down = vecmax(out_n_down * time)
 
 * a side still outside the band at the end of the period has not settled in it,
 * whatever its last crossing, so it counts the whole period
-meas tran ep_up find err_p_up at=874.5n
-meas tran en_up find err_n_up at=874.5n
-meas tran ep_down find err_p_down at=994.5n
-meas tran en_down find err_n_down at=994.5n
+meas tran ep_up find err_p_up at=$&up_end
+meas tran en_up find err_n_up at=$&up_end
+meas tran ep_down find err_p_down at=$&down_end
+meas tran en_down find err_n_down at=$&down_end
 let open_p_up = ep_up gt band_p
 let open_n_up = en_up gt band_n
 let open_p_down = ep_down gt band_p
 let open_n_down = en_down gt band_n
 
-* falling edges after the registering edges at 860 ns and 980 ns
-let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up gt 865n) * (tp_up - 865n) * 1e9
-let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up gt 865n) * (tn_up - 865n) * 1e9
-let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down gt 985n) * (tp_down - 985n) * 1e9
-let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down gt 985n) * (tn_down - 985n) * 1e9
+* from the falling edges after the registering edges
+let settle_p_up = open_p_up * 9.5 + (1 - open_p_up) * (tp_up gt up_start) * (tp_up - up_start) * 1e9
+let settle_n_up = open_n_up * 9.5 + (1 - open_n_up) * (tn_up gt up_start) * (tn_up - up_start) * 1e9
+let settle_p_down = open_p_down * 9.5 + (1 - open_p_down) * (tp_down gt down_start) * (tp_down - down_start) * 1e9
+let settle_n_down = open_n_down * 9.5 + (1 - open_n_down) * (tn_down gt down_start) * (tn_down - down_start) * 1e9
 let time_ns = max(max(settle_p_up, settle_n_up), max(settle_p_down, settle_n_down))
 let lsb_mv = (lsb_p + lsb_n) * 500
 print settle_p_up settle_n_up settle_p_down settle_n_down lsb_mv time_ns

@@ -84,7 +84,7 @@ def test_gate_netlist_with_delays(tmp_path, gates, seed):
     netlist = tmp_path / "delayed.v"
     netlist.write_text(with_delays(gates, seed))
     models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
-    run_bench(tmp_path, [*models, netlist, ROOT / "tests/logic/gate_delay.sv", BENCH],
+    run_bench(tmp_path, [*models, ROOT / "rtl/rinsetrim_pkg.sv", netlist, ROOT / "tests/logic/gate_delay.sv", BENCH],
               ["-DFUNCTIONAL", "-DUNIT_DELAY="])
 
 

@@ -64,7 +64,8 @@ def main():
 
     image = work / "routed.vvp"
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(image), str(KIT / "verilog/primitives.v"), str(work / "cells.v"),
-         str(work / "routed.v"), str(ROOT / "tests/logic/tb_smp_pulses.sv")], work / "iverilog.log")
+         str(ROOT / "rtl/rinsetrim_pkg.sv"), str(work / "routed.v"), str(ROOT / "tests/logic/tb_smp_pulses.sv")],
+        work / "iverilog.log")
 
     status = 0
     for corner in CORNERS:

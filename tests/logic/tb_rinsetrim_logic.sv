@@ -4,6 +4,11 @@ module tb_rinsetrim_logic;
 
     localparam real PERIOD = 10.0;
     localparam real SETTLE = 3.0;
+    localparam int  SYNC_CLOCKS = 3;
+
+    function automatic int ready_clocks(input logic [1:0] range);
+        return SYNC_CLOCKS + rinsetrim_pkg::BIAS_CLOCKS + 16 * int'(rinsetrim_pkg::wake_clocks(range));
+    endfunction
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b1;
@@ -182,10 +187,10 @@ module tb_rinsetrim_logic;
         #40;
         d = 8'hff;
         @(negedge clk) resetn = 1'b1;
-        expect_wake("wake-up at RANGE 3", 255);
+        expect_wake("wake-up at RANGE 3", ready_clocks(2'd3));
 
         // full rotation with random codes
-        run_codes(16 * 25 + 10);
+        run_codes(16 * rinsetrim_pkg::RUN_CLOCKS + 10);
 
         // short EN glitch between edges
         @(posedge clk);
@@ -195,7 +200,7 @@ module tb_rinsetrim_logic;
         if (ready !== 1'b0) fail("READY survived an EN glitch");
         d = 8'hff;
         wake_clocks(clocks, 2);
-        expect_wake("wake-up after an EN glitch", 253);
+        expect_wake("wake-up after an EN glitch", ready_clocks(2'd3) - 2);
 
         // EN low with the clock stopped
         run_codes(30);
@@ -207,14 +212,14 @@ module tb_rinsetrim_logic;
         if (ready !== 1'b0 || pre !== 1'b1) fail("EN low with CLK stopped left the sequencer running");
         #50 resetn = 1'b1;
         #50 clock_on = 1'b1;
-        expect_wake("wake-up after EN low with CLK stopped", 255);
+        expect_wake("wake-up after EN low with CLK stopped", ready_clocks(2'd3));
 
-        // RANGE change reruns the wake-up with 20-clock slots
+        // RANGE change reruns the wake-up with the slots of RANGE 0
         run_codes(40);
         @(negedge clk) range_sel = 2'd0;
         wait (ready === 1'b0);
-        expect_wake("wake-up after a change to RANGE 0, from READY falling", 60 + 16 * 14);
-        run_codes(16 * 25);
+        expect_wake("wake-up after a change to RANGE 0, from READY falling", ready_clocks(2'd0) - SYNC_CLOCKS);
+        run_codes(16 * rinsetrim_pkg::RUN_CLOCKS);
 
         checks++;
         if (releases != 4) fail($sformatf("PRE fell %0d times in 4 wake-ups", releases));

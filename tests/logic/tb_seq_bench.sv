@@ -3,9 +3,12 @@
 module tb_seq_bench;
 
     localparam real PERIOD = 10.0;
-    localparam int  BIAS_LENGTH = 60;
-    localparam int  RUN_LENGTH = 25;
-    localparam int  RUN_SAMPLE_LAST = 22;
+    localparam int  SYNC_LENGTH = 3;
+
+    // slot lengths are the package's own, and the model keeps its own count of them
+    localparam int  BIAS_LENGTH = rinsetrim_pkg::BIAS_CLOCKS;
+    localparam int  RUN_LENGTH = rinsetrim_pkg::RUN_CLOCKS;
+    localparam int  RUN_SAMPLE_LAST = rinsetrim_pkg::RUN_SAMPLE_LAST;
 
     typedef enum int {OFF, BIAS, WAKE, RUN} phase_t;
 
@@ -52,11 +55,11 @@ module tb_seq_bench;
     logic [1:0] range_applied = 2'd3;
 
     function automatic int wake_length(input logic [1:0] range);
-        case (range)
-            2'd3:    return 12;
-            2'd2:    return 13;
-            default: return 14;
-        endcase
+        return int'(rinsetrim_pkg::wake_clocks(range));
+    endfunction
+
+    function automatic int ready_clocks(input logic [1:0] range);
+        return SYNC_LENGTH + BIAS_LENGTH + 16 * wake_length(range);
     endfunction
 
     function automatic int slot_length();
@@ -237,7 +240,7 @@ module tb_seq_bench;
         // power-up at RANGE 3
         #23;
         en_release();
-        wait_ready("wake-up at RANGE 3", 255);
+        wait_ready("wake-up at RANGE 3", ready_clocks(2'd3));
         run_clocks(16 * RUN_LENGTH + 7);
 
         // corner codes
@@ -249,20 +252,20 @@ module tb_seq_bench;
         // each range from RUN, with a full rotation
         for (int range = 2; range >= 0; range--) begin
             set_range(2'(range));
-            wait_ready($sformatf("wake-up after a change to RANGE %0d", range), 3 + BIAS_LENGTH + 16 * wake_length(2'(range)));
+            wait_ready($sformatf("wake-up after a change to RANGE %0d", range), ready_clocks(2'(range)));
             run_clocks(16 * RUN_LENGTH + 3);
         end
 
         // range changes in BIAS, in WAKE and for a single clock
         set_range(2'd3);
-        run_clocks(30);
+        run_clocks(BIAS_LENGTH / 2);
         set_range(2'd1);
         run_clocks(BIAS_LENGTH + 40);
         set_range(2'd2);
         run_clocks(5);
         set_range(2'd3);
         set_range(2'd2);
-        wait_ready("wake-up after changes in WAKE and BIAS", 3 + BIAS_LENGTH + 16 * 13);
+        wait_ready("wake-up after changes in WAKE and BIAS", ready_clocks(2'd2));
         run_clocks(50);
 
         // EN glitches in RUN, in WAKE, in the synchroniser and on a falling edge
@@ -275,7 +278,7 @@ module tb_seq_bench;
         @(negedge clk);
         resetn = 1'b0;
         #1 resetn = 1'b1;
-        wait_ready("wake-up after EN glitches", 3 + BIAS_LENGTH + 16 * 13);
+        wait_ready("wake-up after EN glitches", ready_clocks(2'd2));
         run_clocks(40);
 
         // EN low with CLK stopped, released at another range than the reset value
@@ -287,7 +290,7 @@ module tb_seq_bench;
         #30 resetn = 1'b1;
         #20 compare("EN high, CLK stopped");
         #30 clock_on = 1'b1;
-        wait_ready("wake-up after EN low with CLK stopped", 287);
+        wait_ready("wake-up after EN low with CLK stopped", ready_clocks(2'd0));
         run_clocks(16 * RUN_LENGTH);
 
         // long reset with the clock running
@@ -296,7 +299,7 @@ module tb_seq_bench;
         run_clocks(20);
         set_range(2'd3);
         en_release();
-        wait_ready("wake-up from a long reset", 255);
+        wait_ready("wake-up from a long reset", ready_clocks(2'd3));
         run_clocks(16 * RUN_LENGTH + 11);
 
         $display("clocks = %0d", clocks);

@@ -69,7 +69,7 @@ module tb_seq_reset;
         d = 8'h5a;
         range_sel = 2'd3;
         #1 resetn = 1'b1;
-        repeat (255 + 16 * 25 + 5) begin
+        repeat (3 + rinsetrim_pkg::BIAS_CLOCKS + 16 * (rinsetrim_pkg::wake_clocks(2'd3) + rinsetrim_pkg::RUN_CLOCKS) + 5) begin
             @(negedge clk);
             #0.2 d = $urandom;
         end

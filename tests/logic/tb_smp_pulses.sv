@@ -110,7 +110,7 @@ module tb_smp_pulses;
         #43 @(negedge clk) resetn = 1'b1;
 
         // the wake-up, then a whole rotation in RUN
-        repeat (255 + 16 * 25 + 10) begin
+        repeat (3 + rinsetrim_pkg::BIAS_CLOCKS + 16 * (rinsetrim_pkg::wake_clocks(2'd3) + rinsetrim_pkg::RUN_CLOCKS) + 10) begin
             @(negedge clk);
             #0.1 d = $urandom;
         end
