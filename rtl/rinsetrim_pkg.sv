@@ -10,18 +10,18 @@ package rinsetrim_pkg;
         RUN  = 2'b11
     } state_t;
 
-    localparam int BIAS_CLOCKS = 60;
+    localparam int BIAS_CLOCKS = 30;
     localparam int RUN_CLOCKS  = 25;
     localparam int RUN_SAMPLE_LAST = 22;
 
-    // WAKE slot length by RANGE 0..3. The memory loop slows at the lower ranges, but
-    // 14 clocks keep READY within 2.7 us of EN at RANGE 0.
+    // WAKE slot length by RANGE 0..3. The loop's time constant hardly changes with RANGE, but the
+    // preset error counts for more of a smaller LSB, so the lower ranges get one or two clocks more.
     function automatic logic [5:0] wake_clocks(input logic [1:0] range_sel);
         case (range_sel)
-            2'd0:    return 6'd14;
-            2'd1:    return 6'd14;
-            2'd2:    return 6'd13;
-            default: return 6'd12;
+            2'd0:    return 6'd10;
+            2'd1:    return 6'd9;
+            2'd2:    return 6'd9;
+            default: return 6'd8;
         endcase
     endfunction
 

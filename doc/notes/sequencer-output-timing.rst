@@ -4,7 +4,7 @@ Sequencer output timing
 The sequencer steps through BIAS, WAKE and RUN once the reset synchroniser releases it, and OFF is the time
 in which the synchroniser holds it. Bit 0 of the state register is set in WAKE and RUN and bit 1 only in RUN,
 so READY is a flip-flop output. The cell count waits at all ones until the release and wraps to 0 on the step
-out of OFF, which keeps READY at 255 clocks after EN at RANGE 3 and 287 at RANGE 0. PRE has a flip-flop of its
+out of OFF, which kept READY at 255 clocks after EN at RANGE 3 and 287 at RANGE 0 with the lengths of the time. PRE has a flip-flop of its
 own, which EN sets at once. With these two changes the logic synthesised to 30 flip-flops and 235 cells, and
 with the decode that followed (design note on the sequencer decode timing) to 31 and 212.
 
