@@ -88,8 +88,8 @@ def parse(text):
         if not 1 <= value <= 64:
             raise SequenceError(f"{name} = {value} does not fit the 6-bit slot counter")
     for range_code, value in enumerate(timing.wake_clocks):
-        if not 3 <= value <= 64:
-            raise SequenceError(f"wake_clocks({range_code}) = {value} leaves no sample window")
+        if not 3 <= value <= 63:
+            raise SequenceError(f"wake_clocks({range_code}) = {value} leaves no sample window or overflows")
     if not 1 <= timing.run_sample_last < timing.run_clocks - 1:
         raise SequenceError(f"RUN_SAMPLE_LAST = {timing.run_sample_last} lies outside the RUN slot")
     return timing

@@ -24,14 +24,14 @@ SMP pulses                       32            32
 pulses shorter than a clock      0             0
 pulses at a slot boundary        0             0
 clocks with an unknown output    0             0
-shortest SMP pulse               99.761 ns     99.960 ns
-closest SMP and CAL edges        9.336 ns      9.783 ns
-latest DAT change after CLK      3.780 ns      1.106 ns
+shortest SMP pulse               59.698 ns     59.952 ns
+closest SMP and CAL edges        9.137 ns      9.733 ns
+latest DAT change after CLK      3.675 ns      1.136 ns
 ===============================  ============  ============
 
-The shortest pulse is a WAKE window of ten clocks, shortened by the skew between the rise and the fall of the
-sample flip-flop's output. The latest DAT change at the slow corner agrees with the 3.98 ns of the timing
-report once its 5 % derate is taken out.
+The figures are those of the logic with a BIAS of 30 clocks and WAKE slots of 8 clocks at RANGE 3 (design
+note on the sequencer wake-up length). The shortest pulse is a WAKE window of six clocks, shortened by the
+skew between the rise and the fall of the sample flip-flop's output.
 
 Limits
 ------
