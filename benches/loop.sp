@@ -12,12 +12,15 @@ iref avdd iref 20u
 
 vpd pd 0 0
 vpdb pdb 0 {dvdd}
-vrange0 range0 0 {dvdd}
-vrange1 range1 0 {dvdd}
+* RANGE 3 unless swept
+.param range=3
+vrange0 range0 0 {dvdd*(range - 2*floor(range/2))}
+vrange1 range1 0 {dvdd*floor(range/2)}
 vpre pre 0 0
 vsmp smp 0 {dvdd}
 
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+* start-up boost off, as in RUN
+xbias iref pd pdb 0 range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xref vbn vbc pd pdb pre cal avdd 0 cal_ref
 * wire
 cwire cal 0 {cbus}

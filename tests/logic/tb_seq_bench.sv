@@ -3,9 +3,12 @@
 module tb_seq_bench;
 
     localparam real PERIOD = 10.0;
-    localparam int  BIAS_LENGTH = 60;
-    localparam int  RUN_LENGTH = 25;
-    localparam int  RUN_SAMPLE_LAST = 22;
+    localparam int  SYNC_LENGTH = 3;
+
+    // slot lengths are the package's own, and the model keeps its own count of them
+    localparam int  BIAS_LENGTH = rinsetrim_pkg::BIAS_CLOCKS;
+    localparam int  RUN_LENGTH = rinsetrim_pkg::RUN_CLOCKS;
+    localparam int  RUN_SAMPLE_LAST = rinsetrim_pkg::RUN_SAMPLE_LAST;
 
     typedef enum int {OFF, BIAS, WAKE, RUN} phase_t;
 
@@ -16,7 +19,8 @@ module tb_seq_bench;
     logic [7:0]  d = 8'd0;
     logic [15:0] dat, cal, smp;
     logic [3:0]  lsb;
-    logic        pre, ready;
+    logic        pre, ready, boost;
+    logic [1:0]  rsel;
 
     int clocks = 0;
     int checks = 0;
@@ -33,7 +37,9 @@ module tb_seq_bench;
         .smp       (smp),
         .lsb       (lsb),
         .pre       (pre),
-        .ready     (ready)
+        .ready     (ready),
+        .boost     (boost),
+        .rsel      (rsel)
     );
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
@@ -49,11 +55,11 @@ module tb_seq_bench;
     logic [1:0] range_applied = 2'd3;
 
     function automatic int wake_length(input logic [1:0] range);
-        case (range)
-            2'd3:    return 12;
-            2'd2:    return 13;
-            default: return 14;
-        endcase
+        return int'(rinsetrim_pkg::wake_clocks(range));
+    endfunction
+
+    function automatic int ready_clocks(input logic [1:0] range);
+        return SYNC_LENGTH + BIAS_LENGTH + 16 * wake_length(range);
     endfunction
 
     function automatic int slot_length();
@@ -137,6 +143,10 @@ module tb_seq_bench;
         return phase == OFF || phase == BIAS || (phase == WAKE && active_cell == 0 && slot_clock == 0);
     endfunction
 
+    function automatic logic expected_boost();
+        return phase == OFF || phase == BIAS;
+    endfunction
+
     function automatic string phase_name(input phase_t value);
         case (value)
             OFF:     return "OFF";
@@ -147,16 +157,18 @@ module tb_seq_bench;
     endfunction
 
     task automatic compare(input string where);
-        logic [53:0] want, seen;
-        want = {expected_dat(), expected_cal(), expected_smp(), code[3:0], expected_pre(), logic'(phase == RUN)};
-        seen = {dat, cal, smp, lsb, pre, ready};
+        logic [56:0] want, seen;
+        want = {expected_dat(), expected_cal(), expected_smp(), code[3:0], expected_pre(), logic'(phase == RUN),
+                expected_boost(), range_applied};
+        seen = {dat, cal, smp, lsb, pre, ready, boost, rsel};
         checks++;
         if (seen !== want) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %0t %s: %s clock %0d of cell %0d, DAT %h/%h CAL %h/%h SMP %h/%h LSB %h/%h PRE %b/%b READY %b/%b",
-                         $time, where, phase_name(phase), slot_clock, active_cell, dat, want[53:38], cal, want[37:22], smp, want[21:6],
-                         lsb, want[5:2], pre, want[1], ready, want[0]);
+                $display({"FAIL %0t %s: %s clock %0d of cell %0d, DAT %h/%h CAL %h/%h SMP %h/%h LSB %h/%h PRE %b/%b ",
+                          "READY %b/%b BOOST %b/%b RSEL %0d/%0d"},
+                         $time, where, phase_name(phase), slot_clock, active_cell, dat, want[56:41], cal, want[40:25], smp,
+                         want[24:9], lsb, want[8:5], pre, want[4], ready, want[3], boost, want[2], rsel, want[1:0]);
         end
     endtask
 
@@ -228,7 +240,7 @@ module tb_seq_bench;
         // power-up at RANGE 3
         #23;
         en_release();
-        wait_ready("wake-up at RANGE 3", 255);
+        wait_ready("wake-up at RANGE 3", ready_clocks(2'd3));
         run_clocks(16 * RUN_LENGTH + 7);
 
         // corner codes
@@ -240,20 +252,20 @@ module tb_seq_bench;
         // each range from RUN, with a full rotation
         for (int range = 2; range >= 0; range--) begin
             set_range(2'(range));
-            wait_ready($sformatf("wake-up after a change to RANGE %0d", range), 3 + BIAS_LENGTH + 16 * wake_length(2'(range)));
+            wait_ready($sformatf("wake-up after a change to RANGE %0d", range), ready_clocks(2'(range)));
             run_clocks(16 * RUN_LENGTH + 3);
         end
 
         // range changes in BIAS, in WAKE and for a single clock
         set_range(2'd3);
-        run_clocks(30);
+        run_clocks(BIAS_LENGTH / 2);
         set_range(2'd1);
         run_clocks(BIAS_LENGTH + 40);
         set_range(2'd2);
         run_clocks(5);
         set_range(2'd3);
         set_range(2'd2);
-        wait_ready("wake-up after changes in WAKE and BIAS", 3 + BIAS_LENGTH + 16 * 13);
+        wait_ready("wake-up after changes in WAKE and BIAS", ready_clocks(2'd2));
         run_clocks(50);
 
         // EN glitches in RUN, in WAKE, in the synchroniser and on a falling edge
@@ -266,7 +278,7 @@ module tb_seq_bench;
         @(negedge clk);
         resetn = 1'b0;
         #1 resetn = 1'b1;
-        wait_ready("wake-up after EN glitches", 3 + BIAS_LENGTH + 16 * 13);
+        wait_ready("wake-up after EN glitches", ready_clocks(2'd2));
         run_clocks(40);
 
         // EN low with CLK stopped, released at another range than the reset value
@@ -278,7 +290,7 @@ module tb_seq_bench;
         #30 resetn = 1'b1;
         #20 compare("EN high, CLK stopped");
         #30 clock_on = 1'b1;
-        wait_ready("wake-up after EN low with CLK stopped", 287);
+        wait_ready("wake-up after EN low with CLK stopped", ready_clocks(2'd0));
         run_clocks(16 * RUN_LENGTH);
 
         // long reset with the clock running
@@ -287,7 +299,7 @@ module tb_seq_bench;
         run_clocks(20);
         set_range(2'd3);
         en_release();
-        wait_ready("wake-up from a long reset", 255);
+        wait_ready("wake-up from a long reset", ready_clocks(2'd3));
         run_clocks(16 * RUN_LENGTH + 11);
 
         $display("clocks = %0d", clocks);
