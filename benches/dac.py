@@ -1,6 +1,8 @@
 """Whole-converter bench: wake-up, MSB-transition INL and power of one mismatch sample."""
 
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,13 +18,16 @@ from rinsetrim import linearity, model, waveform  # noqa: E402
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
 EN_RISE = 103e-9
-READY_CLOCKS = 255
+SYNC_CLOCKS = 3
+CELLS = 16
+READY_MARGIN_CLOCKS = 10
 FINAL_CLOCKS = 25
 HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
 RANDOM_CODES = 32
+STEP_CLOCKS = 2
 SEED = 11
 
 ANCHOR_LIMIT_LSB = 1.0
@@ -37,6 +42,36 @@ REFERENCE_OUTPUT = "@m.xcore.xref.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]"
 LSB_SWITCHES = [f"@m.xcore.xlsb.x{side}{bit}.msky130_fd_pr__nfet_01v8[id]" for side in "pn" for bit in range(4)]
 
 
+def sequence_constants(package=ROOT / "rtl/rinsetrim_pkg.sv"):
+    """BIAS length and WAKE slot length by RANGE, read from the logic's package."""
+    try:
+        text = Path(package).read_text()
+    except OSError as error:
+        raise SystemExit(f"dac: cannot read the sequence constants: {error}") from None
+    bias = re.search(r"localparam\s+int\s+BIAS_CLOCKS\s*=\s*(\d+)\s*;", text)
+    body = re.search(r"function\s+automatic\s+logic\s*\[[^]]*\]\s*wake_clocks\b(.*?)endfunction", text, re.S)
+    if not bias or not body:
+        raise SystemExit(f"dac: {package} holds no BIAS_CLOCKS or wake_clocks")
+    cases = dict(re.findall(r"(2'd[0-3]|default)\s*:\s*return\s+\d*'d(\d+)\s*;", body.group(1)))
+    wake = {}
+    for range_code in range(4):
+        clocks = cases.get(f"2'd{range_code}", cases.get("default"))
+        if clocks is None:
+            raise SystemExit(f"dac: wake_clocks in {package} gives no length for RANGE {range_code}")
+        wake[range_code] = int(clocks)
+    return int(bias.group(1)), wake
+
+
+def ready_clocks(range_code):
+    """Rising clock edges from EN to READY: the synchroniser, BIAS and the 16 WAKE slots."""
+    bias, wake = sequence_constants()
+    return SYNC_CLOCKS + bias + CELLS * wake[range_code]
+
+
+def first_clock_after(when):
+    return math.floor((when - FIRST_EDGE) / PERIOD) + 1
+
+
 def msb_codes():
     codes = [0]
     for k in range(1, 16):
@@ -44,15 +79,16 @@ def msb_codes():
     return codes + [255]
 
 
-def schedule():
+def schedule(range_code=3):
     """Code of every clock, from the first edge on."""
-    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + HOLD_MARGIN_CLOCKS
+    ready_clock = first_clock_after(EN_RISE) + ready_clocks(range_code) - 1
+    hold_clocks = ready_clock + READY_MARGIN_CLOCKS
     codes = [255] * hold_clocks
     steps = []
     # ascending, so every step but the first is 15 LSB or less; code 0 follows the full-scale
-    # hold and gets a third clock
+    # hold and gets a clock more
     for code in msb_codes():
-        clocks = 3 if code == 0 else 2
+        clocks = STEP_CLOCKS + 1 if code == 0 else STEP_CLOCKS
         steps.append((len(codes), code, clocks))
         codes += [code] * clocks
     random_start = len(codes)
@@ -78,7 +114,19 @@ def digital_pwl(bits, change_offset, vdd):
     return " ".join(f"{picoseconds(time)} {level * vdd:g}" for time, level in points)
 
 
-def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
+def range_pwl(bit, range_code, changes, dvdd):
+    """PWL of one RANGE pin from its starting code through (time, code) changes, 100 ps edges."""
+    level = (range_code >> bit) & 1
+    points = [(0.0, level)]
+    for when, code in changes:
+        new_level = (code >> bit) & 1
+        if new_level != level:
+            points += [(when - 50e-12, level), (when + 50e-12, new_level)]
+            level = new_level
+    return " ".join(f"{picoseconds(time)} {value * dvdd:g}" for time, value in points)
+
+
+def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3, range_changes=()):
     lines = [
         "* rinsetrim-dac whole-converter bench",
         f'.include "{header}"',
@@ -96,11 +144,13 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
         "rclk clkpin clk 100",
         f"ven enpin 0 pwl(0 0 {picoseconds(EN_RISE - 50e-12)} 0 {picoseconds(EN_RISE + 50e-12)} {dvdd})",
         "ren enpin en 1k",
-        f"vrange0 rangepin0 0 {dvdd if range_code & 1 else 0}",
-        "rrange0 rangepin0 range0 1k",
-        f"vrange1 rangepin1 0 {dvdd if range_code & 2 else 0}",
-        "rrange1 rangepin1 range1 1k",
     ]
+    for bit in range(2):
+        if range_changes:
+            lines.append(f"vrange{bit} rangepin{bit} 0 pwl({range_pwl(bit, range_code, range_changes, dvdd)})")
+        else:
+            lines.append(f"vrange{bit} rangepin{bit} 0 {dvdd if (range_code >> bit) & 1 else 0}")
+        lines.append(f"rrange{bit} rangepin{bit} range{bit} 1k")
     for bit in range(8):
         bits = [(int(code) >> bit) & 1 for code in codes]
         lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, 3e-9, dvdd)})")
@@ -180,6 +230,10 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
     if ready_index.size == 0:
         raise SystemExit("dac: READY never rose")
     ready_time = time[ready_index[0]]
+    ready_edge = FIRST_EDGE + (hold_clocks - READY_MARGIN_CLOCKS) * PERIOD
+    if not ready_edge < ready_time < ready_edge + PERIOD:
+        raise SystemExit(f"dac: READY rose {(ready_time - EN_RISE) * 1e6:.4g} us after EN, and the logic's constants "
+                         f"give the edge at {(ready_edge - EN_RISE) * 1e6:.4g} us")
     final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_CLOCKS)])
     if final_ends[0] < ready_time + FINAL_CLOCKS * PERIOD:
         raise SystemExit("dac: the final level is taken too soon after READY")
@@ -189,18 +243,16 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
         raise SystemExit("dac: the full-scale output is still moving in the final slot")
 
     # wake-up: the first clock after which every end-of-period sample of the hold stays within
-    # half an LSB of the final level. The hold runs past the limit, so a late wake-up is seen,
-    # and one still outside at the end of the hold counts until the final slot.
+    # half an LSB of the final level. The hold ends a few clocks after READY, so an output still
+    # outside the band at its end has an unknown wake-up and reads one clock past the limit.
     ends = np.array([falling_edge(index) - 0.2e-9 for index in range(1, hold_clocks)])
-    if ends[-1] < EN_RISE + WAKEUP_LIMIT:
-        raise SystemExit("dac: the full-scale hold ends before the wake-up limit, so a late wake-up would go unseen")
     samples = waveform.sample(time, output, ends)
     outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
-    if outside.size and outside[-1] == len(samples) - 1:
-        settled_at = final_ends[0]
+    in_band = not (outside.size and outside[-1] == len(samples) - 1)
+    if not in_band:
+        wakeup = max(WAKEUP_LIMIT, ends[-1] - EN_RISE) + PERIOD
     else:
-        settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
-    wakeup = settled_at - EN_RISE
+        wakeup = (ends[outside[-1] + 1] if outside.size else ends[0]) - EN_RISE
 
     # peak of the output during the wake-up against its final level
     waking = (time >= EN_RISE) & (time <= ends[-1])
@@ -235,6 +287,7 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
     toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + RANDOM_CODES], codes[random_start + 1:random_start + RANDOM_CODES + 1]))
     return {
         "wakeup_us": wakeup * 1e6,
+        "wake_in_band": int(in_band),
         "wake_peak_ratio": wake_peak_ratio,
         "anchor_lsb": anchor_lsb,
         "full_scale_ua": full_scale * 1e6,
@@ -312,7 +365,7 @@ def main():
     if range_code not in (0, 1, 2, 3):
         raise SystemExit(f"dac: RANGE {given!r} is not 0 to 3")
 
-    codes, hold_clocks, steps, random_start, final_start = schedule()
+    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code))
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         int(range_code)))
@@ -333,6 +386,9 @@ def main():
     figures["range"] = int(range_code)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not figures["wake_in_band"]:
+        print(f"dac: the output at code 255 is outside its band at the end of the hold, {READY_MARGIN_CLOCKS} clocks "
+              "after READY, so wakeup_us reads one clock past the limit", file=sys.stderr)
 
     check_calibration(figures)
     check_wake_peak(figures)

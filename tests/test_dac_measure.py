@@ -7,9 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dac  # noqa: E402
+import range_change  # noqa: E402
 
 
-def synthetic_run(wake_settled, unit_error_code=None):
+def synthetic_run(wake_settled, unit_error_code=None, ready_shift=0.0):
     """An ideal converter output for the bench's schedule, with a wake-up that settles at a known time."""
     codes, hold_clocks, steps, random_start, final_start = dac.schedule()
     lsb = 2e-3
@@ -23,21 +24,27 @@ def synthetic_run(wake_settled, unit_error_code=None):
     # full scale approaches its final level during the wake-up
     waking = time < wake_settled
     output[waking] -= 10 * lsb * (wake_settled - time[waking]) / wake_settled
-    ready_time = dac.EN_RISE + dac.READY_CLOCKS * dac.PERIOD
-    ready = np.where(time > ready_time, 1.8, 0.0)
+    ready_time = dac.FIRST_EDGE + (hold_clocks - dac.READY_MARGIN_CLOCKS) * dac.PERIOD + 0.3e-9
+    ready = np.where(time > ready_time + ready_shift, 1.8, 0.0)
     vectors = {"outn_minus_outp": output, "ready": ready, "iavdd": np.full_like(time, 1e-3), "idvdd": np.full_like(time, 2e-4),
                "iload": output / 1e3, "iref_bus": np.full_like(time, -16 * lsb / 1e3), "ilsb": np.full_like(time, 15 * lsb / 1e3)}
     for bit in range(4):
         vectors[f"ilsb{bit}"] = np.full_like(time, 2 ** bit * lsb / 1e3)
-    # each cell sampled once in its WAKE slot of 12 clocks, from clock 1 to clock 10
+    # each cell sampled once in its WAKE slot, from clock 1 to the slot's last clock but one
+    bias, wake = dac.sequence_constants()
     for cell in range(16):
-        start = dac.EN_RISE + (63 + 12 * cell + 1) * dac.PERIOD
-        vectors[f"smp{cell}"] = np.where((time > start) & (time < start + 10 * dac.PERIOD), 1.8, 0.0)
+        start = dac.EN_RISE + (dac.SYNC_CLOCKS + bias + wake[3] * cell + 1) * dac.PERIOD
+        vectors[f"smp{cell}"] = np.where((time > start) & (time < start + (wake[3] - 2) * dac.PERIOD), 1.8, 0.0)
     return time, vectors, codes, hold_clocks, steps, random_start, final_start
 
 
+def hold_end():
+    _, hold_clocks, *_ = dac.schedule()
+    return dac.falling_edge(hold_clocks - 1) - 0.2e-9
+
+
 def test_wakeup_and_inl_of_a_known_output():
-    settled = 2.0e-6
+    settled = 1.4e-6
     figures, levels = dac.measure(*synthetic_run(settled), 1.8, 1.8)
     # within half an LSB once the 10-LSB ramp has 1/20 of its time left
     expected = settled - settled / 20 - dac.EN_RISE
@@ -48,26 +55,50 @@ def test_wakeup_and_inl_of_a_known_output():
 
 
 def test_step_error_is_found_on_its_side_of_the_transition():
-    figures, levels = dac.measure(*synthetic_run(2.0e-6, unit_error_code=128), 1.8, 1.8)
+    figures, levels = dac.measure(*synthetic_run(1.4e-6, unit_error_code=128), 1.8, 1.8)
     # 0.7 LSB added from code 128 on: the endpoint line takes 128/255 of it, in its own slightly larger LSB
     assert figures["msb_inl_lsb"] == pytest.approx(0.7 * (127 / 255) / (1 + 0.7 / 255), rel=1e-9)
     assert levels[128] - levels[127] == pytest.approx(1.7 * 2e-3, rel=1e-9)
 
 
 def test_missing_ready_fails():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     vectors["ready"] = np.zeros_like(time)
     with pytest.raises(SystemExit, match="READY"):
         dac.measure(time, vectors, *rest, 1.8, 1.8)
 
 
-def test_late_wakeup_is_measured_beyond_the_limit():
-    figures, _ = dac.measure(*synthetic_run(3.3e-6), 1.8, 1.8)
+def test_wakeup_late_in_the_hold_is_measured():
+    settled = hold_end() - 0.1e-6
+    figures, _ = dac.measure(*synthetic_run(settled), 1.8, 1.8)
+    assert figures["wake_in_band"] == 1
+    assert figures["wakeup_us"] == pytest.approx((settled - settled / 20 - dac.EN_RISE) * 1e6, abs=0.011)
+
+
+def test_output_outside_its_band_at_the_end_of_the_hold_reads_above_the_limit():
+    # in the band two clocks after the hold ends, well inside the 3 us limit
+    figures, _ = dac.measure(*synthetic_run((hold_end() + 2 * dac.PERIOD) * 20 / 19), 1.8, 1.8)
+    assert figures["wake_in_band"] == 0
     assert figures["wakeup_us"] > 3.0
 
 
+def test_output_never_in_its_band_reads_above_the_limit():
+    time, vectors, *rest = synthetic_run(1.4e-6)
+    hold = time < hold_end() + dac.PERIOD
+    vectors["outn_minus_outp"][hold] *= 0.98
+    figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
+    assert figures["wake_in_band"] == 0
+    assert figures["wakeup_us"] > 3.0
+
+
+def test_ready_off_its_clock_fails():
+    for shift in (-2 * dac.PERIOD, 2 * dac.PERIOD):
+        with pytest.raises(SystemExit, match="constants"):
+            dac.measure(*synthetic_run(1.4e-6, ready_shift=shift), 1.8, 1.8)
+
+
 def test_output_still_moving_at_the_end_fails():
-    time, vectors, *rest, final_start = synthetic_run(2.0e-6)
+    time, vectors, *rest, final_start = synthetic_run(1.4e-6)
     end = dac.falling_edge(final_start + dac.FINAL_CLOCKS + 2)
     drifting = (time > end - 20 * dac.PERIOD) & (time < end)
     vectors["outn_minus_outp"][drifting] += 4e-3 * (time[drifting] - (end - 20 * dac.PERIOD)) / (20 * dac.PERIOD)
@@ -75,13 +106,32 @@ def test_output_still_moving_at_the_end_fails():
         dac.measure(time, vectors, *rest, final_start, 1.8, 1.8)
 
 
-def test_output_unsettled_through_the_hold_reads_the_final_slot():
-    figures, _ = dac.measure(*synthetic_run(3.8e-6), 1.8, 1.8)
-    assert figures["wakeup_us"] > 3.3
+def test_sequence_constants_of_a_known_package(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("""
+    localparam int BIAS_CLOCKS = 30;
+    function automatic logic [5:0] wake_clocks(input logic [1:0] range_sel);
+        case (range_sel)
+            2'd0:    return 6'd11;
+            2'd2:    return 6'd9;
+            default: return 6'd8;
+        endcase
+    endfunction
+""")
+    assert dac.sequence_constants(package) == (30, {0: 11, 1: 8, 2: 9, 3: 8})
+
+
+def test_package_without_constants_fails(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam int BIAS_CLOCKS = 30;\n")
+    with pytest.raises(SystemExit, match="wake_clocks"):
+        dac.sequence_constants(package)
+    with pytest.raises(SystemExit, match="cannot read"):
+        dac.sequence_constants(tmp_path / "missing.sv")
 
 
 def test_calibrated_full_scale_meets_its_anchor():
-    figures, _ = dac.measure(*synthetic_run(2.0e-6), 1.8, 1.8)
+    figures, _ = dac.measure(*synthetic_run(1.4e-6), 1.8, 1.8)
     assert figures["anchor_lsb"] == pytest.approx(0, abs=1e-6)
     assert figures["cells_sampled_in_wake"] == 16
     assert figures["wake_peak_ratio"] == pytest.approx(1, abs=1e-9)
@@ -89,7 +139,7 @@ def test_calibrated_full_scale_meets_its_anchor():
 
 
 def test_full_scale_two_lsb_off_its_anchor_fails():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     vectors["iref_bus"] = vectors["iref_bus"] * (1 + 2 / 240)
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
     assert figures["anchor_lsb"] == pytest.approx(-2, rel=1e-3)
@@ -98,7 +148,7 @@ def test_full_scale_two_lsb_off_its_anchor_fails():
 
 
 def test_cell_never_sampled_fails():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     vectors["smp7"] = np.zeros_like(time)
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
     assert figures["cells_sampled_in_wake"] == 15
@@ -107,7 +157,7 @@ def test_cell_never_sampled_fails():
 
 
 def test_wake_overshoot_is_reported():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     bump = (time > 0.3e-6) & (time < 0.4e-6)
     vectors["outn_minus_outp"][bump] = 1.7 * 255 * 2e-3
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
@@ -117,7 +167,7 @@ def test_wake_overshoot_is_reported():
 
 
 def test_wake_within_the_overshoot_limit_passes():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     bump = (time > 0.3e-6) & (time < 0.4e-6)
     vectors["outn_minus_outp"][bump] = 1.05 * 255 * 2e-3
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
@@ -126,13 +176,13 @@ def test_wake_within_the_overshoot_limit_passes():
 
 
 def test_model_of_ideal_blocks_against_a_step_error():
-    figures, _ = dac.measure(*synthetic_run(2.0e-6, unit_error_code=128), 1.8, 1.8)
+    figures, _ = dac.measure(*synthetic_run(1.4e-6, unit_error_code=128), 1.8, 1.8)
     assert figures["model_msb_inl_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["agree_lsb"] == pytest.approx(figures["msb_inl_lsb"], rel=1e-9)
 
 
 def test_model_follows_a_heavy_bit_3():
-    time, vectors, *rest = synthetic_run(2.0e-6)
+    time, vectors, *rest = synthetic_run(1.4e-6)
     # bit 3 one LSB heavy: code 16 k - 1 carries 1 LSB more against a line of 16
     vectors["ilsb3"] = vectors["ilsb3"] * 9 / 8
     figures, _ = dac.measure(time, vectors, *rest, 1.8, 1.8)
@@ -142,3 +192,45 @@ def test_model_follows_a_heavy_bit_3():
     expected = max(expected, max(abs(16 * k - 16 * k * lsb) / lsb for k in range(1, 16)))
     assert figures["model_msb_inl_lsb"] == pytest.approx(expected, rel=1e-9)
     assert figures["agree_lsb"] == pytest.approx(expected, rel=1e-6)
+
+
+def range_run(ready_fall, leave, level=0.51):
+    """Code 255 in RUN, READY falling and the output moving away at known times after a RANGE change."""
+    change = dac.FIRST_EDGE + 300 * dac.PERIOD + 3e-9
+    time = np.arange(0, change + 60 * dac.PERIOD, 0.05e-9)
+    output = np.full_like(time, level)
+    moving = time > change + leave
+    output[moving] -= 0.2 * level * (1 - np.exp(-(time[moving] - change - leave) / 20e-9))
+    ready = np.where((time > 1.6e-6) & ((ready_fall is None) | (time < change + (ready_fall or 0))), 1.8, 0.0)
+    return time, {"outn_minus_outp": output, "ready": ready}, change
+
+
+def test_ready_falling_ahead_of_the_output_is_found():
+    time, vectors, change = range_run(ready_fall=7e-9, leave=12e-9)
+    figures = range_change.measure(time, vectors, change, 1.8)
+    assert figures["ready_first"] == 1
+    assert figures["ready_fall_ns"] == pytest.approx(7, abs=0.1)
+    # half an LSB of a 20 % move with a 20 ns time constant
+    assert figures["leave_ns"] == pytest.approx(12 - 20 * np.log(1 - 0.5 / 255 / 0.2), abs=0.1)
+    assert figures["ready_lead_ns"] == pytest.approx(figures["leave_ns"] - 7, abs=1e-9)
+
+
+def test_output_leaving_ahead_of_ready_fails():
+    time, vectors, change = range_run(ready_fall=30e-9, leave=5e-9)
+    figures = range_change.measure(time, vectors, change, 1.8)
+    assert figures["ready_first"] == 0
+    assert figures["ready_lead_ns"] < 0
+
+
+def test_output_leaving_with_ready_high_fails():
+    time, vectors, change = range_run(ready_fall=None, leave=5e-9)
+    figures = range_change.measure(time, vectors, change, 1.8)
+    assert figures["ready_fell"] == 0
+    assert figures["ready_first"] == 0
+
+
+def test_ready_low_before_the_change_fails():
+    time, vectors, change = range_run(ready_fall=7e-9, leave=12e-9)
+    vectors["ready"][(time > change - 5e-9) & (time < change)] = 0
+    with pytest.raises(SystemExit, match="READY"):
+        range_change.measure(time, vectors, change, 1.8)
