@@ -84,6 +84,13 @@ review-c3c4: all
 			--out build/review/c3c4-$$corner || status=1; \
 	done; exit $$status
 
+# once, outside CI: RANGE 3 to 2 in RUN, and a 5 ns RANGE pulse across a clock edge, at tt
+.PHONY: review-r22
+review-r22: all
+	@status=0; for bench in range_step range_pulse; do \
+		signoff sim flow/review.toml $$bench --corner tt_27C_1v80 --out build/review/r22-$$bench || status=1; \
+	done; exit $$status
+
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
