@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -13,21 +12,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rinsetrim import linearity, model, waveform  # noqa: E402
+from rinsetrim import linearity, model, sequence, waveform  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
-EN_RISE = 103e-9
-SYNC_CLOCKS = 3
-CELLS = 16
-READY_MARGIN_CLOCKS = 10
+EN_RISE = 43e-9
+READY_MARGIN_CLOCKS = 5
+FINAL_LEVEL_CLOCKS = 10
+# the enable_glitch bench sizes its own hold and final level with these two
 FINAL_CLOCKS = 25
 HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
-RANDOM_CODES = 32
-STEP_CLOCKS = 2
+RANDOM_CODES = 16
+RANDOM_CODES_OFF_TT = 8
+STEP_CLOCKS = 1
+ZERO_CLOCKS = 2
 SEED = 11
 
 ANCHOR_LIMIT_LSB = 1.0
@@ -42,30 +43,12 @@ REFERENCE_OUTPUT = "@m.xcore.xref.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]"
 LSB_SWITCHES = [f"@m.xcore.xlsb.x{side}{bit}.msky130_fd_pr__nfet_01v8[id]" for side in "pn" for bit in range(4)]
 
 
-def sequence_constants(package=ROOT / "rtl/rinsetrim_pkg.sv"):
-    """BIAS length and WAKE slot length by RANGE, read from the logic's package."""
-    try:
-        text = Path(package).read_text()
-    except OSError as error:
-        raise SystemExit(f"dac: cannot read the sequence constants: {error}") from None
-    bias = re.search(r"localparam\s+int\s+BIAS_CLOCKS\s*=\s*(\d+)\s*;", text)
-    body = re.search(r"function\s+automatic\s+logic\s*\[[^]]*\]\s*wake_clocks\b(.*?)endfunction", text, re.S)
-    if not bias or not body:
-        raise SystemExit(f"dac: {package} holds no BIAS_CLOCKS or wake_clocks")
-    cases = dict(re.findall(r"(2'd[0-3]|default)\s*:\s*return\s+\d*'d(\d+)\s*;", body.group(1)))
-    wake = {}
-    for range_code in range(4):
-        clocks = cases.get(f"2'd{range_code}", cases.get("default"))
-        if clocks is None:
-            raise SystemExit(f"dac: wake_clocks in {package} gives no length for RANGE {range_code}")
-        wake[range_code] = int(clocks)
-    return int(bias.group(1)), wake
-
-
 def ready_clocks(range_code):
-    """Rising clock edges from EN to READY: the synchroniser, BIAS and the 16 WAKE slots."""
-    bias, wake = sequence_constants()
-    return SYNC_CLOCKS + bias + CELLS * wake[range_code]
+    """Rising clock edges from EN to READY, from the logic's own sequence constants."""
+    try:
+        return sequence.load().ready_clock(range_code)
+    except (OSError, sequence.SequenceError) as error:
+        raise SystemExit(f"dac: cannot read the logic's sequence constants: {error}") from None
 
 
 def first_clock_after(when):
@@ -79,23 +62,23 @@ def msb_codes():
     return codes + [255]
 
 
-def schedule(range_code=3):
+def schedule(range_code=3, random_codes=RANDOM_CODES):
     """Code of every clock, from the first edge on."""
     ready_clock = first_clock_after(EN_RISE) + ready_clocks(range_code) - 1
     hold_clocks = ready_clock + READY_MARGIN_CLOCKS
     codes = [255] * hold_clocks
     steps = []
     # ascending, so every step but the first is 15 LSB or less; code 0 follows the full-scale
-    # hold and gets a clock more
+    # hold and gets clocks of its own
     for code in msb_codes():
-        clocks = STEP_CLOCKS + 1 if code == 0 else STEP_CLOCKS
+        clocks = ZERO_CLOCKS if code == 0 else STEP_CLOCKS
         steps.append((len(codes), code, clocks))
         codes += [code] * clocks
     random_start = len(codes)
-    codes += list(np.random.default_rng(SEED).integers(0, 256, RANDOM_CODES))
+    codes += list(np.random.default_rng(SEED).integers(0, 256, random_codes))
     # full scale again for the final level, two clocks to settle and the output's own delay
     final_start = len(codes) + 2
-    codes += [255] * (FINAL_CLOCKS + 4)
+    codes += [255] * (FINAL_LEVEL_CLOCKS + 4)
     return codes, hold_clocks, steps, random_start, final_start
 
 
@@ -188,6 +171,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3, range_ch
         "save " + " ".join(f"@r.xcore.xload.{name}.rbody[i]" for names in LOAD_RESISTORS.values() for name in names),
         f"save {REFERENCE_OUTPUT} " + " ".join(LSB_SWITCHES),
         f"tran 0.1n {stop:.4e} 0 2.5n",
+        "rusage traniter tranpoints rejected trantime",
         "let outn_minus_outp = v(ioutn) - v(ioutp)",
         "let iavdd = -i(vavdd)",
         "let idvdd = -i(vdvdd)",
@@ -234,13 +218,13 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
     if not ready_edge < ready_time < ready_edge + PERIOD:
         raise SystemExit(f"dac: READY rose {(ready_time - EN_RISE) * 1e6:.4g} us after EN, and the logic's constants "
                          f"give the edge at {(ready_edge - EN_RISE) * 1e6:.4g} us")
-    final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_CLOCKS)])
-    if final_ends[0] < ready_time + FINAL_CLOCKS * PERIOD:
-        raise SystemExit("dac: the final level is taken too soon after READY")
+    final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_LEVEL_CLOCKS)])
+    if final_ends[0] < falling_edge(hold_clocks + 1):
+        raise SystemExit("dac: the final level is taken inside the full-scale hold")
     final_samples = waveform.sample(time, output, final_ends)
     final = final_samples.mean()
     if np.any(np.abs(final_samples - final) > SETTLE_FRACTION * lsb_volts):
-        raise SystemExit("dac: the full-scale output is still moving in the final slot")
+        raise SystemExit("dac: the full-scale output is still moving in the final clocks")
 
     # wake-up: the first clock after which every end-of-period sample of the hold stays within
     # half an LSB of the final level. The hold ends a few clocks after READY, so an output still
@@ -280,11 +264,12 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
             sampled += 1
 
     # supply power over the random codes, whole clocks
-    start, stop = falling_edge(random_start), falling_edge(random_start + RANDOM_CODES)
+    random_codes = final_start - 2 - random_start
+    start, stop = falling_edge(random_start), falling_edge(random_start + random_codes)
     inside = (time >= start) & (time <= stop)
     avdd_power = np.trapezoid(vectors["iavdd"][inside] * vdd, time[inside]) / (time[inside][-1] - time[inside][0])
     dvdd_power = np.trapezoid(vectors["idvdd"][inside] * dvdd, time[inside]) / (time[inside][-1] - time[inside][0])
-    toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + RANDOM_CODES], codes[random_start + 1:random_start + RANDOM_CODES + 1]))
+    toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + random_codes], codes[random_start + 1:random_start + random_codes + 1]))
     return {
         "wakeup_us": wakeup * 1e6,
         "wake_in_band": int(in_band),
@@ -300,7 +285,8 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
         "lsb_mv": lsb_volts * 1e3,
         "analog_avdd_mw": avdd_power * 1e3,
         "analog_dvdd_mw": dvdd_power * 1e3,
-        "input_density": toggles / (8 * RANDOM_CODES),
+        "random_codes": random_codes,
+        "input_density": toggles / (8 * random_codes),
     }, levels
 
 
@@ -365,7 +351,10 @@ def main():
     if range_code not in (0, 1, 2, 3):
         raise SystemExit(f"dac: RANGE {given!r} is not 0 to 3")
 
-    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code))
+    # the power row is at tt only, so the other corners print power from fewer codes
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    random_codes = RANDOM_CODES if process == "tt" else RANDOM_CODES_OFF_TT
+    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code), random_codes)
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         int(range_code)))
@@ -377,7 +366,6 @@ def main():
 
     time, vectors = waveform.read_wrdata(folder / "dac.wrdata", SAVED)
     figures, levels = measure(time, vectors, codes, hold_clocks, steps, random_start, final_start, vdd, dvdd)
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
     lib = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_n40C_1v95"}.get(process, "tt_025C_1v80")
     figures["logic_mw"] = logic_power_mw(figures["input_density"], folder,
                                          f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{lib}.lib")

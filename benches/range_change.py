@@ -50,18 +50,30 @@ def measure(time, vectors, change_time, dvdd):
     if time[-1] < change_time + WATCH_CLOCKS * dac.PERIOD:
         raise SystemExit("range_change: the record ends before the watch window")
 
-    after = time > change_time
-    fell = np.flatnonzero(after & ~ready)
-    left = np.flatnonzero(after & (np.abs(output - level) > band))
-    figures = {"level_v": level, "ready_fell": int(fell.size > 0), "output_left": int(left.size > 0)}
-    if fell.size:
-        figures["ready_fall_ns"] = (time[fell[0]] - change_time) * 1e9
-    if left.size:
-        figures["leave_ns"] = (time[left[0]] - change_time) * 1e9
-    if fell.size and left.size:
-        figures["ready_lead_ns"] = figures["leave_ns"] - figures["ready_fall_ns"]
+    # the cell exchange at a RUN slot boundary takes the output out of its band for about a
+    # nanosecond, so the output has left only when a period ends outside; it left at the last
+    # crossing before that sample
+    fell = np.flatnonzero((time > change_time) & ~ready)
+    ready_fall = time[fell[0]] if fell.size else None
+    first = dac.first_clock_after(change_time - dac.PERIOD / 2 + 0.2e-9)
+    ends = np.array([dac.falling_edge(index) - 0.2e-9 for index in range(first, first + WATCH_CLOCKS)])
+    outside = np.flatnonzero(np.abs(waveform.sample(time, output, ends) - level) > band)
+    leave = None
+    if outside.size:
+        start = ends[outside[0] - 1] if outside[0] else change_time
+        window = np.flatnonzero((time > start) & (time <= ends[outside[0]]))
+        inside = window[np.abs(output[window] - level) <= band]
+        leave = time[inside[-1] + 1] if inside.size else time[window[0]]
+
+    figures = {"level_v": level, "ready_fell": int(ready_fall is not None), "output_left": int(leave is not None)}
+    if ready_fall is not None:
+        figures["ready_fall_ns"] = (ready_fall - change_time) * 1e9
+    if leave is not None:
+        figures["leave_ns"] = (leave - change_time) * 1e9
+    if ready_fall is not None and leave is not None:
+        figures["ready_lead_ns"] = (leave - ready_fall) * 1e9
     # an output that never leaves its band needs no READY
-    figures["ready_first"] = int(not left.size or (fell.size > 0 and fell[0] < left[0]))
+    figures["ready_first"] = int(leave is None or (ready_fall is not None and ready_fall < leave))
     return figures
 
 

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dac  # noqa: E402
+from rinsetrim import sequence  # noqa: E402
 import range_change  # noqa: E402
 
 
@@ -31,10 +32,10 @@ def synthetic_run(wake_settled, unit_error_code=None, ready_shift=0.0):
     for bit in range(4):
         vectors[f"ilsb{bit}"] = np.full_like(time, 2 ** bit * lsb / 1e3)
     # each cell sampled once in its WAKE slot, from clock 1 to the slot's last clock but one
-    bias, wake = dac.sequence_constants()
+    timing = sequence.load()
     for cell in range(16):
-        start = dac.EN_RISE + (dac.SYNC_CLOCKS + bias + wake[3] * cell + 1) * dac.PERIOD
-        vectors[f"smp{cell}"] = np.where((time > start) & (time < start + (wake[3] - 2) * dac.PERIOD), 1.8, 0.0)
+        start = dac.EN_RISE + (timing.first_slot_clock + timing.wake_clocks[3] * cell + 1) * dac.PERIOD
+        vectors[f"smp{cell}"] = np.where((time > start) & (time < start + timing.sample_clocks(3) * dac.PERIOD), 1.8, 0.0)
     return time, vectors, codes, hold_clocks, steps, random_start, final_start
 
 
@@ -99,35 +100,31 @@ def test_ready_off_its_clock_fails():
 
 def test_output_still_moving_at_the_end_fails():
     time, vectors, *rest, final_start = synthetic_run(1.4e-6)
-    end = dac.falling_edge(final_start + dac.FINAL_CLOCKS + 2)
-    drifting = (time > end - 20 * dac.PERIOD) & (time < end)
-    vectors["outn_minus_outp"][drifting] += 4e-3 * (time[drifting] - (end - 20 * dac.PERIOD)) / (20 * dac.PERIOD)
+    end = dac.falling_edge(final_start + dac.FINAL_LEVEL_CLOCKS + 2)
+    window = dac.FINAL_LEVEL_CLOCKS * dac.PERIOD
+    drifting = (time > end - window) & (time < end)
+    # two LSB across the final clocks, so the ends lie one LSB from the mean
+    vectors["outn_minus_outp"][drifting] += 4e-3 * (time[drifting] - (end - window)) / window
     with pytest.raises(SystemExit, match="still moving"):
         dac.measure(time, vectors, *rest, final_start, 1.8, 1.8)
 
 
-def test_sequence_constants_of_a_known_package(tmp_path):
-    package = tmp_path / "pkg.sv"
-    package.write_text("""
-    localparam int BIAS_CLOCKS = 30;
-    function automatic logic [5:0] wake_clocks(input logic [1:0] range_sel);
-        case (range_sel)
-            2'd0:    return 6'd11;
-            2'd2:    return 6'd9;
-            default: return 6'd8;
-        endcase
-    endfunction
-""")
-    assert dac.sequence_constants(package) == (30, {0: 11, 1: 8, 2: 9, 3: 8})
+def test_hold_follows_the_sequence_constants(monkeypatch):
+    monkeypatch.setattr(dac.sequence, "load", lambda: sequence.Timing(30, 25, 22, (11, 10, 9, 8)))
+    _, hold_clocks, steps, *_ = dac.schedule(3)
+    ready_edge = dac.first_clock_after(dac.EN_RISE) + 3 + 30 + 16 * 8 - 1
+    assert hold_clocks == ready_edge + dac.READY_MARGIN_CLOCKS
+    assert steps[0][0] == hold_clocks
+    _, hold_clocks, *_ = dac.schedule(0)
+    assert hold_clocks == ready_edge + 16 * 3 + dac.READY_MARGIN_CLOCKS
 
 
-def test_package_without_constants_fails(tmp_path):
-    package = tmp_path / "pkg.sv"
-    package.write_text("localparam int BIAS_CLOCKS = 30;\n")
-    with pytest.raises(SystemExit, match="wake_clocks"):
-        dac.sequence_constants(package)
-    with pytest.raises(SystemExit, match="cannot read"):
-        dac.sequence_constants(tmp_path / "missing.sv")
+def test_unreadable_sequence_constants_fail(monkeypatch):
+    def garbled():
+        raise sequence.SequenceError("wake_clocks: no case statement")
+    monkeypatch.setattr(dac.sequence, "load", garbled)
+    with pytest.raises(SystemExit, match="sequence constants"):
+        dac.schedule()
 
 
 def test_calibrated_full_scale_meets_its_anchor():
@@ -213,6 +210,15 @@ def test_ready_falling_ahead_of_the_output_is_found():
     # half an LSB of a 20 % move with a 20 ns time constant
     assert figures["leave_ns"] == pytest.approx(12 - 20 * np.log(1 - 0.5 / 255 / 0.2), abs=0.1)
     assert figures["ready_lead_ns"] == pytest.approx(figures["leave_ns"] - 7, abs=1e-9)
+
+
+def test_exchange_glitch_ahead_of_ready_is_not_a_departure():
+    time, vectors, change = range_run(ready_fall=7e-9, leave=25e-9)
+    glitch = (time > change + 2.5e-9) & (time < change + 3.5e-9)
+    vectors["outn_minus_outp"][glitch] -= 1.0 * 0.51 / 255
+    figures = range_change.measure(time, vectors, change, 1.8)
+    assert figures["ready_first"] == 1
+    assert figures["leave_ns"] > 25
 
 
 def test_output_leaving_ahead_of_ready_fails():
