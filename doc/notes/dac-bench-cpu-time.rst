@@ -151,6 +151,61 @@ the smooth clock, which let wrong codes through on the rising edge at tt, half a
 1e-13, which moved the MSB INL by 0.016 LSB, a tenth of the agreement limit between the model and the
 transistors; and gear, which was slower.
 
+Hold until READY
+----------------
+
+The hold at code 255 now ends a fixed number of clocks after READY instead of 3.06 us after EN, and READY's
+clock comes from the logic's own sequence constants (the synchroniser and the step out of OFF, BIAS and the 16
+WAKE slots). The bench fails when READY rises on any other clock. wakeup_us keeps its definition, but an
+output still outside its 0.5 LSB band at the end of the hold has an unknown wake-up, so it reads one clock
+past the 3 us limit (3.01 us) and the log says why. The final level is taken after the MSB steps and the
+random codes as before, and it must lie after the hold.
+
+The levers were first tried at the old lengths (BIAS of 60 clocks, WAKE slots of 12, READY 2.55 us after EN),
+where the unchanged bench exists, at tt_27C_1v80 with the mismatch of sample 1. The first row is `signoff sim`
+of the unchanged bench (run base). The others are the bench run by hand with that run's header, netlist and
+start-up file, two at a time. Every figure is from the schematic with msb_array extracted. Time points are
+the rows that wrdata wrote, which do not depend on the load of the machine, while the CPU time per point rose
+from 0.040 to 0.045 s as more runs shared it.
+
+=========================================  =======  ======  ======  =========  ============  =======  ======  ======  ==========
+Deck                                       Run      Clocks  Points  CPU (min)  Wake-up (us)  MSB INL  Agree   Anchor  Power (mW)
+=========================================  =======  ======  ======  =========  ============  =======  ======  ======  ==========
+unchanged                                  base     441     22665   14.9       0.642         0.1348   0.0900  -0.358  1.846
+hold to 10 clocks after READY              hold     399     20642   13.7       0.642         0.1131   0.0682  -0.356  1.846
+hold, one-clock steps, 16 codes, 10 final  levers   337     17299   13.0       0.642         0.0976   0.0518  -0.342  1.850
+the same deck again                        levers2  337     17299   13.0       0.642         0.0976   0.0518  -0.342  1.850
+=========================================  =======  ======  ======  =========  ============  =======  ======  ======  ==========
+
+MSB INL, agreement and anchor are in LSB. The output peak during the wake-up was 1.009 in every run, and 16
+cells were sampled in WAKE. The MSB INL of the hold run differs from the base run because the steps now follow
+READY within a few clocks, before any cell has been calibrated again in RUN, so they measure the cells as WAKE
+left them. It is not a settling error. The one-clock steps of the levers run moved it by a further -0.016 LSB,
+close to the -0.014 LSB that the first periods of the base run give below.
+
+The single levers were also read from the waveform of the base run, since each of them only samples that
+waveform differently.
+
+* One clock for each MSB step. The level at the end of the first period of each step differs from the end of
+  the second by at most 0.035 LSB (code 175) and mostly by less than 0.02 LSB, with no common sign. The MSB
+  INL from the first periods is 0.1207 LSB against 0.1348. Sampling the second period 2 ns before its end
+  instead gives 0.1513, so the change lies within the bench's own spread between sample instants. Code 0,
+  after the full-scale hold, reads 0.017 LSB high at the end of its first period and 0.002 LSB at its second,
+  so it keeps two clocks.
+* A final level over 10 clocks. The first 10 of the 25 final clocks read 0.029 LSB above the mean of all 25,
+  and their spread is 0.074 LSB against 0.143. The anchor moved by 0.014 LSB in the levers run.
+* 16 random codes. The analog power over the first 16 of the 32 codes is 1.6488 mW against 1.6526 mW
+  (0.2 % less) and over the first 8 it is 1.6364 mW (1.0 % less). The power row is judged at tt only, so the
+  other corners run 8 codes and print power_mw from them, and the bench prints random_codes beside it.
+
+The runs at the new lengths also raise EN at 43 ns instead of 103 ns, at the same phase to the clock,
+because the core rests at its operating point before EN, and end the hold 5 clocks after READY. These two
+were not run at the old lengths.
+
+Time points per clock in the base run were 32 before EN, 47 in BIAS, 49.5 in WAKE, 48.7 in RUN at code 255,
+57.6 in the two-clock steps, 68.5 in the random codes and 49.4 in the final clocks, so a clock of the hold
+costs as much as any other. In the new deck the one-clock steps take 66 points a clock.
+
 Settle testbench
 ----------------
 
@@ -174,13 +229,50 @@ than 0.05 ns, and at tt the run costs 40 % of the old one. A grid made of a PULS
 pulses gave no breakpoints here (4940 time points against 6200), and its figures moved by up to 1.5 ns, so
 the PWL source stays.
 
+New lengths
+-----------
+
+With the logic's outputs BST and RSEL and the shorter sequence (BIAS of 30 clocks, WAKE slots of 8 at RANGE 3),
+READY rises 161 clocks after EN, 1.608 us, and the bench runs 231 clocks at tt and 223 at the other corners:
+2 before EN, 161 to READY, 5 more of the hold, 33 of MSB steps, 16 or 8 random codes and 14 final clocks.
+Every run below is `signoff sim` of the dac testbench, schematic with msb_array extracted, two or four runs
+sharing the machine with those of other branches.
+
+On this branch's own bias_gen the bias lines are not up by the end of the shorter BIAS. The output at code 255
+overshoots to 1.09 to 1.45 times its final level and is still outside its band at the end of the hold, so
+every run reads wakeup_us as 3.01 us, the MSB INL reads 1.4 to 1.9 LSB, and the tt and ss runs stop on the
+wake-up peak. The same bench with the fast-start bias_gen of the bias generator's own branch (commit 1ff1648,
+not merged here) meets every row at tt and ff. At ss it wakes up in 1.62 us but overshoots to 1.32 times its
+final level, and the MSB INL reads 0.554 LSB, so that run also stops on its peak. Those runs were made in a
+copy of this branch with only cells/bias_gen.spice replaced. Both sets are listed, because the CPU time of a
+failing wake-up need not be that of a working one.
+
+===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
+bias_gen, corner             Run        Sample  Points    CPU (min)  Wake-up     Peak      MSB INL  Agree   Anchor  Power (mW)
+===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
+this branch, tt_27C_1v80     new_tt     1       12445     9.59       3.01 (out)  1.349     1.868    1.823   -0.596  1.841
+this branch, tt_27C_1v80     new_tt     2       12247     9.37       3.01 (out)  1.358     1.727    1.667   -0.502  1.850
+this branch, ss_n40C_1v62    new_ss     none    12294     9.67       3.01 (out)  1.450     1.434    1.422   -0.579  1.609
+this branch, ff_85C_1v98     new_ff     none    11902     9.19       3.01 (out)  1.092     1.692    1.680   -0.084  2.054
+fast start, tt_27C_1v80      fast_tt    1       12447     9.26       1.042       1.043     0.0647   0.0470  -0.384  1.855
+fast start, tt_27C_1v80      fast_tt    2       12240     8.83       1.142       1.022     0.0900   0.0104  -0.357  1.857
+fast start, ss_n40C_1v62     fast_ss    none    12288     9.40       1.622       1.320     0.554    0.543   -0.508  1.609
+fast start, ff_85C_1v98      fast_ff    none    11907     8.91       0.972       1.010     0.0600   0.0477  0.466   2.058
+===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
+
+Wake-up is in us, and "out" marks an output outside its band at the end of the hold. 16 cells were sampled
+in WAKE in every run. Power at ss and ff is over 8 codes.
+
 Where the budget stands
 -----------------------
 
-In the clean-clone sign-off run with the extracted msb_array and the 60-clock BIAS, the six dac runs took 13.8
-to 15.5 CPU-minutes each, 86 in all, against the budget of 8, and the whole of .ci/run 157 CPU-minutes and 24
-minutes on 8 cores. Each clock costs about 1.6 CPU-seconds, nearly all of it in the time points that follow
-the two clock edges, where the 20 drivers, the clock buffer and the bridges switch, and the 335 clocks that
-the wake-up figure needs cost about 9 minutes alone. On the faster kind of machine that the project has also
-run on, where the B deck above took 582 CPU-seconds against 1042 here, a run would take about 7 to 8 minutes.
-A further cut would need fewer transistors switching at each clock edge.
+The target of 8 CPU-minutes a run is not met. A run now costs 8.8 to 9.7 CPU-minutes here against 13.7 to
+17.7 before, and the points per clock are those of the base run (47.8 in BIAS, 51 in WAKE, 66 in the
+one-clock steps and 69 in the random codes), so the saving is entirely in clocks. BIAS and WAKE alone hold
+8050 of the 12450 points of a tt run and the steps another 2180, and neither can shrink without changing the
+sequence or the MSB INL measurement. The remaining levers are small: 8 random codes at tt as well (about 550
+points, with the power 1 % low), a final level over 6 clocks (200 points) and the end of the hold 2 clocks
+after READY (150 points), which together would bring a tt run to about 8.4 minutes at 0.039 s a time point.
+A cut to 8 minutes at every corner would need fewer transistors switching at each clock edge or a machine of
+the faster kind that the project has also run on, where the B deck above took 582 CPU-seconds against 1042
+here.
