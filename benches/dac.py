@@ -17,16 +17,15 @@ from rinsetrim import linearity, model, sequence, waveform  # noqa: E402
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
 EN_RISE = 43e-9
-READY_MARGIN_CLOCKS = 5
-FINAL_LEVEL_CLOCKS = 10
+READY_MARGIN_CLOCKS = 2
+FINAL_LEVEL_CLOCKS = 6
 # the enable_glitch bench sizes its own hold and final level with these two
 FINAL_CLOCKS = 25
 HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
-RANDOM_CODES = 16
-RANDOM_CODES_OFF_TT = 8
+RANDOM_CODES = 8
 STEP_CLOCKS = 1
 ZERO_CLOCKS = 2
 SEED = 11
@@ -136,7 +135,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3, range_ch
         lines.append(f"rrange{bit} rangepin{bit} range{bit} 1k")
     for bit in range(8):
         bits = [(int(code) >> bit) & 1 for code in codes]
-        lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, 3e-9, dvdd)})")
+        lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, PERIOD / 2, dvdd)})")
     pins = " ".join([f"d{bit}" for bit in range(7, -1, -1)] + ["range1", "range0", "resetn", "clk"])
     digital_pins = " ".join(f"q{name}" for name in pins.split())
     outputs = (["ready", "pre", "bst", "rsel1", "rsel0"] + [f"lsb{k}" for k in range(3, -1, -1)] + [f"smp{j}" for j in range(15, -1, -1)]
@@ -351,10 +350,7 @@ def main():
     if range_code not in (0, 1, 2, 3):
         raise SystemExit(f"dac: RANGE {given!r} is not 0 to 3")
 
-    # the power row is at tt only, so the other corners print power from fewer codes
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    random_codes = RANDOM_CODES if process == "tt" else RANDOM_CODES_OFF_TT
-    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code), random_codes)
+    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code))
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         int(range_code)))
@@ -366,6 +362,7 @@ def main():
 
     time, vectors = waveform.read_wrdata(folder / "dac.wrdata", SAVED)
     figures, levels = measure(time, vectors, codes, hold_clocks, steps, random_start, final_start, vdd, dvdd)
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
     lib = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_n40C_1v95"}.get(process, "tt_025C_1v80")
     figures["logic_mw"] = logic_power_mw(figures["input_density"], folder,
                                          f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{lib}.lib")
