@@ -192,15 +192,15 @@ waveform differently.
   instead gives 0.1513, so the change lies within the bench's own spread between sample instants. Code 0,
   after the full-scale hold, reads 0.017 LSB high at the end of its first period and 0.002 LSB at its second,
   so it keeps two clocks.
-* A final level over 10 clocks. The first 10 of the 25 final clocks read 0.029 LSB above the mean of all 25,
-  and their spread is 0.074 LSB against 0.143. The anchor moved by 0.014 LSB in the levers run.
-* 16 random codes. The analog power over the first 16 of the 32 codes is 1.6488 mW against 1.6526 mW
-  (0.2 % less) and over the first 8 it is 1.6364 mW (1.0 % less). The power row is judged at tt only, so the
-  other corners run 8 codes and print power_mw from them, and the bench prints random_codes beside it.
+* A shorter final level. The first 10 of the 25 final clocks read 0.029 LSB above the mean of all 25 and the
+  first 6 read 0.045 LSB above it, against the band of 0.5 LSB, and their spreads are 0.074 and 0.054 LSB
+  against 0.143. The anchor moved by 0.014 LSB in the levers run.
+* Fewer random codes. The analog power over the first 16 of the 32 codes is 1.6488 mW against 1.6526 mW
+  (0.2 % less) and over the first 8 it is 1.6364 mW (1.0 % less), against a limit of 3.6 mW. The bench
+  prints random_codes beside power_mw.
 
-The runs at the new lengths also raise EN at 43 ns instead of 103 ns, at the same phase to the clock,
-because the core rests at its operating point before EN, and end the hold 5 clocks after READY. These two
-were not run at the old lengths.
+The decks at the new lengths also raise EN at 43 ns instead of 103 ns, at the same phase to the clock, because
+the core rests at its operating point before EN. This was not run at the old lengths.
 
 Time points per clock in the base run were 32 before EN, 47 in BIAS, 49.5 in WAKE, 48.7 in RUN at code 255,
 57.6 in the two-clock steps, 68.5 in the random codes and 49.4 in the final clocks, so a clock of the hold
@@ -232,11 +232,18 @@ the PWL source stays.
 New lengths
 -----------
 
-With the logic's outputs BST and RSEL and the shorter sequence (BIAS of 30 clocks, WAKE slots of 8 at RANGE 3),
-READY rises 161 clocks after EN, 1.608 us, and the bench runs 231 clocks at tt and 223 at the other corners:
-2 before EN, 161 to READY, 5 more of the hold, 33 of MSB steps, 16 or 8 random codes and 14 final clocks.
-Every run below is `signoff sim` of the dac testbench, schematic with msb_array extracted, two or four runs
-sharing the machine with those of other branches.
+With the logic's outputs BST and RSEL and the shorter sequence (BIAS of 30 clocks, WAKE slots of 8 at RANGE
+3), READY rises 161 clocks after EN, 1.608 us. The first deck at these lengths ran 231 clocks at tt and 223 at
+the other corners: 2 before EN, 161 to READY, 5 more of the hold, 33 of MSB steps, 16 random codes at tt and 8
+elsewhere, and 14 final clocks. It took 8.8 to 9.7 CPU-minutes, so three small levers were added. The adopted
+deck runs 8 random codes at every corner, takes the final level over 6 clocks and ends the hold 2 clocks after
+READY, and its codes change at the falling clock edge, on the breakpoints that the clock already sets, instead
+of 3 ns after the rising edge. It runs 216 clocks.
+
+Every run below is `signoff sim` of the dac testbench, except unchanged_tt and cut_tt, which are the unchanged
+bench (with the matching edit of its deck for the new interface) and the adopted bench run by hand with the
+header, netlist and start-up file of fast_tt sample 1. All are schematic with msb_array extracted, with two to
+four runs sharing the machine with those of other branches.
 
 On this branch's own bias_gen the bias lines are not up by the end of the shorter BIAS. The output at code 255
 overshoots to 1.09 to 1.45 times its final level and is still outside its band at the end of the hold, so
@@ -247,32 +254,39 @@ final level, and the MSB INL reads 0.554 LSB, so that run also stops on its peak
 copy of this branch with only cells/bias_gen.spice replaced. Both sets are listed, because the CPU time of a
 failing wake-up need not be that of a working one.
 
-===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
-bias_gen, corner             Run        Sample  Points    CPU (min)  Wake-up     Peak      MSB INL  Agree   Anchor  Power (mW)
-===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
-this branch, tt_27C_1v80     new_tt     1       12445     9.59       3.01 (out)  1.349     1.868    1.823   -0.596  1.841
-this branch, tt_27C_1v80     new_tt     2       12247     9.37       3.01 (out)  1.358     1.727    1.667   -0.502  1.850
-this branch, ss_n40C_1v62    new_ss     none    12294     9.67       3.01 (out)  1.450     1.434    1.422   -0.579  1.609
-this branch, ff_85C_1v98     new_ff     none    11902     9.19       3.01 (out)  1.092     1.692    1.680   -0.084  2.054
-fast start, tt_27C_1v80      fast_tt    1       12447     9.26       1.042       1.043     0.0647   0.0470  -0.384  1.855
-fast start, tt_27C_1v80      fast_tt    2       12240     8.83       1.142       1.022     0.0900   0.0104  -0.357  1.857
-fast start, ss_n40C_1v62     fast_ss    none    12288     9.40       1.622       1.320     0.554    0.543   -0.508  1.609
-fast start, ff_85C_1v98      fast_ff    none    11907     8.91       0.972       1.010     0.0600   0.0477  0.466   2.058
-===========================  =========  ======  ========  =========  ==========  ========  =======  ======  ======  ==========
+=========================  ============  =========  ======  ======  =========  ==========  =====  =======  ======  ======  ==========
+bias_gen, corner           Run           Deck       Sample  Points  CPU (min)  Wake-up     Peak   MSB INL  Agree   Anchor  Power (mW)
+=========================  ============  =========  ======  ======  =========  ==========  =====  =======  ======  ======  ==========
+this branch, tt_27C_1v80   new_tt        first      1       12445   9.59       3.01 (out)  1.349  1.868    1.823   -0.596  1.841
+this branch, tt_27C_1v80   new_tt        first      2       12247   9.37       3.01 (out)  1.358  1.727    1.667   -0.502  1.850
+this branch, ss_n40C_1v62  new_ss        first      none    12294   9.67       3.01 (out)  1.450  1.434    1.422   -0.579  1.609
+this branch, ff_85C_1v98   new_ff        first      none    11902   9.19       3.01 (out)  1.092  1.692    1.680   -0.084  2.054
+fast start, tt_27C_1v80    unchanged_tt  unchanged  1       22777   14.29      1.042       1.043  0.0674   0.0488  -0.382  1.852
+fast start, tt_27C_1v80    fast_tt       first      1       12447   9.26       1.042       1.043  0.0647   0.0470  -0.384  1.855
+fast start, tt_27C_1v80    fast_tt       first      2       12240   8.83       1.142       1.022  0.0900   0.0104  -0.357  1.857
+fast start, ss_n40C_1v62   fast_ss       first      none    12288   9.40       1.622       1.320  0.554    0.543   -0.508  1.609
+fast start, ff_85C_1v98    fast_ff       first      none    11907   8.91       0.972       1.010  0.0600   0.0477  0.466   2.058
+fast start, tt_27C_1v80    cut_tt        adopted    1       11172   7.77       1.042       1.043  0.0706   0.0540  -0.382  1.845
+fast start, ss_n40C_1v62   cut_ss        adopted    none    11538   7.36       1.622       1.320  0.564    0.552   -0.565  1.610
+fast start, ff_85C_1v98    cut_ff        adopted    none    11168   7.74       0.902       1.011  0.0595   0.0470  0.475   2.059
+=========================  ============  =========  ======  ======  =========  ==========  =====  =======  ======  ======  ==========
 
-Wake-up is in us, and "out" marks an output outside its band at the end of the hold. 16 cells were sampled
-in WAKE in every run. Power at ss and ff is over 8 codes.
+Wake-up is in us, and "out" marks an output outside its band at the end of the hold. 16 cells were sampled in
+WAKE in every run. Power is over 32 codes in the unchanged bench, 16 in the first deck at tt and 8 in every
+other run. On the same sample at tt the adopted deck reads the same wake-up and peak as the unchanged bench,
+0.0706 against 0.0674 LSB of MSB INL, 0.0540 against 0.0488 LSB of agreement, an anchor 0.001 LSB away and
+0.4 % less power, in 7.77 CPU-minutes against 14.29.
 
 Where the budget stands
 -----------------------
 
-The target of 8 CPU-minutes a run is not met. A run now costs 8.8 to 9.7 CPU-minutes here against 13.7 to
-17.7 before, and the points per clock are those of the base run (47.8 in BIAS, 51 in WAKE, 66 in the
-one-clock steps and 69 in the random codes), so the saving is entirely in clocks. BIAS and WAKE alone hold
-8050 of the 12450 points of a tt run and the steps another 2180, and neither can shrink without changing the
-sequence or the MSB INL measurement. The remaining levers are small: 8 random codes at tt as well (about 550
-points, with the power 1 % low), a final level over 6 clocks (200 points) and the end of the hold 2 clocks
-after READY (150 points), which together would bring a tt run to about 8.4 minutes at 0.039 s a time point.
-A cut to 8 minutes at every corner would need fewer transistors switching at each clock edge or a machine of
-the faster kind that the project has also run on, where the B deck above took 582 CPU-seconds against 1042
-here.
+With the adopted deck a run took 7.77 CPU-minutes at tt (cut_tt), 7.36 at ss (cut_ss) and 7.74 at ff (cut_ff),
+against 13.7 to 17.7 in earlier sign-off runs and 14.29 for the unchanged bench on the same sample. The margin
+under 8 minutes is thin, because the CPU time of a time point varied from 0.031 to 0.046 s between these runs
+with the load of the machine, and the first deck took 9.40 minutes at ss (fast_ss) with only 6 % more points
+than cut_ss. The points per clock are close to those of the base run (47.8 in BIAS, 51 in WAKE and 69 in the
+random codes against 47, 49.5 and 68.5), so the saving is entirely in clocks. BIAS and WAKE hold about 8050 of
+the 11200 points of a tt run and the steps another 2180, and neither can shrink without changing the sequence
+or the MSB INL measurement. A firm margin would need fewer transistors switching at each clock edge. At ff the
+shorter final level moved wakeup_us from 0.972 to 0.902 us, which suggests that the output there approaches
+its final level slowly near the edge of the band. It was not examined further.
