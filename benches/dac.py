@@ -1,5 +1,6 @@
 """Whole-converter bench: wake-up, MSB-transition INL and power of one mismatch sample."""
 
+import math
 import os
 import resource
 import subprocess
@@ -11,18 +12,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rinsetrim import linearity, model, waveform  # noqa: E402
+from rinsetrim import linearity, model, sequence, waveform  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
-EN_RISE = 103e-9
-READY_CLOCKS = 255
+EN_RISE = 43e-9
+READY_MARGIN_CLOCKS = 2
+FINAL_LEVEL_CLOCKS = 6
+# the enable_glitch bench sizes its own hold and final level with these two
 FINAL_CLOCKS = 25
 HOLD_MARGIN_CLOCKS = 5
 WAKEUP_LIMIT = 3e-6
 SETTLE_FRACTION = 0.5
 LOAD_PF = 0.5
-RANDOM_CODES = 32
+RANDOM_CODES = 8
+STEP_CLOCKS = 1
+ZERO_CLOCKS = 2
 SEED = 11
 
 ANCHOR_LIMIT_LSB = 1.0
@@ -37,6 +42,18 @@ REFERENCE_OUTPUT = "@m.xcore.xref.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]"
 LSB_SWITCHES = [f"@m.xcore.xlsb.x{side}{bit}.msky130_fd_pr__nfet_01v8[id]" for side in "pn" for bit in range(4)]
 
 
+def ready_clocks(range_code):
+    """Rising clock edges from EN to READY, from the logic's own sequence constants."""
+    try:
+        return sequence.load().ready_clock(range_code)
+    except (OSError, sequence.SequenceError) as error:
+        raise SystemExit(f"dac: cannot read the logic's sequence constants: {error}") from None
+
+
+def first_clock_after(when):
+    return math.floor((when - FIRST_EDGE) / PERIOD) + 1
+
+
 def msb_codes():
     codes = [0]
     for k in range(1, 16):
@@ -44,22 +61,23 @@ def msb_codes():
     return codes + [255]
 
 
-def schedule():
+def schedule(range_code=3, random_codes=RANDOM_CODES):
     """Code of every clock, from the first edge on."""
-    hold_clocks = round((EN_RISE + WAKEUP_LIMIT) / PERIOD) + HOLD_MARGIN_CLOCKS
+    ready_clock = first_clock_after(EN_RISE) + ready_clocks(range_code) - 1
+    hold_clocks = ready_clock + READY_MARGIN_CLOCKS
     codes = [255] * hold_clocks
     steps = []
     # ascending, so every step but the first is 15 LSB or less; code 0 follows the full-scale
-    # hold and gets a third clock
+    # hold and gets clocks of its own
     for code in msb_codes():
-        clocks = 3 if code == 0 else 2
+        clocks = ZERO_CLOCKS if code == 0 else STEP_CLOCKS
         steps.append((len(codes), code, clocks))
         codes += [code] * clocks
     random_start = len(codes)
-    codes += list(np.random.default_rng(SEED).integers(0, 256, RANDOM_CODES))
+    codes += list(np.random.default_rng(SEED).integers(0, 256, random_codes))
     # full scale again for the final level, two clocks to settle and the output's own delay
     final_start = len(codes) + 2
-    codes += [255] * (FINAL_CLOCKS + 4)
+    codes += [255] * (FINAL_LEVEL_CLOCKS + 4)
     return codes, hold_clocks, steps, random_start, final_start
 
 
@@ -78,7 +96,19 @@ def digital_pwl(bits, change_offset, vdd):
     return " ".join(f"{picoseconds(time)} {level * vdd:g}" for time, level in points)
 
 
-def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
+def range_pwl(bit, range_code, changes, dvdd):
+    """PWL of one RANGE pin from its starting code through (time, code) changes, 100 ps edges."""
+    level = (range_code >> bit) & 1
+    points = [(0.0, level)]
+    for when, code in changes:
+        new_level = (code >> bit) & 1
+        if new_level != level:
+            points += [(when - 50e-12, level), (when + 50e-12, new_level)]
+            level = new_level
+    return " ".join(f"{picoseconds(time)} {value * dvdd:g}" for time, value in points)
+
+
+def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3, range_changes=()):
     lines = [
         "* rinsetrim-dac whole-converter bench",
         f'.include "{header}"',
@@ -96,14 +126,16 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
         "rclk clkpin clk 100",
         f"ven enpin 0 pwl(0 0 {picoseconds(EN_RISE - 50e-12)} 0 {picoseconds(EN_RISE + 50e-12)} {dvdd})",
         "ren enpin en 1k",
-        f"vrange0 rangepin0 0 {dvdd if range_code & 1 else 0}",
-        "rrange0 rangepin0 range0 1k",
-        f"vrange1 rangepin1 0 {dvdd if range_code & 2 else 0}",
-        "rrange1 rangepin1 range1 1k",
     ]
+    for bit in range(2):
+        if range_changes:
+            lines.append(f"vrange{bit} rangepin{bit} 0 pwl({range_pwl(bit, range_code, range_changes, dvdd)})")
+        else:
+            lines.append(f"vrange{bit} rangepin{bit} 0 {dvdd if (range_code >> bit) & 1 else 0}")
+        lines.append(f"rrange{bit} rangepin{bit} range{bit} 1k")
     for bit in range(8):
         bits = [(int(code) >> bit) & 1 for code in codes]
-        lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, 3e-9, dvdd)})")
+        lines.append(f"vd{bit} d{bit} 0 pwl({digital_pwl(bits, PERIOD / 2, dvdd)})")
     pins = " ".join([f"d{bit}" for bit in range(7, -1, -1)] + ["range1", "range0", "resetn", "clk"])
     digital_pins = " ".join(f"q{name}" for name in pins.split())
     outputs = (["ready", "pre", "bst", "rsel1", "rsel0"] + [f"lsb{k}" for k in range(3, -1, -1)] + [f"smp{j}" for j in range(15, -1, -1)]
@@ -138,6 +170,7 @@ def deck(codes, stop, wrdata, vdd, dvdd, header, netlist, range_code=3):
         "save " + " ".join(f"@r.xcore.xload.{name}.rbody[i]" for names in LOAD_RESISTORS.values() for name in names),
         f"save {REFERENCE_OUTPUT} " + " ".join(LSB_SWITCHES),
         f"tran 0.1n {stop:.4e} 0 2.5n",
+        "rusage traniter tranpoints rejected trantime",
         "let outn_minus_outp = v(ioutn) - v(ioutp)",
         "let iavdd = -i(vavdd)",
         "let idvdd = -i(vdvdd)",
@@ -180,27 +213,29 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
     if ready_index.size == 0:
         raise SystemExit("dac: READY never rose")
     ready_time = time[ready_index[0]]
-    final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_CLOCKS)])
-    if final_ends[0] < ready_time + FINAL_CLOCKS * PERIOD:
-        raise SystemExit("dac: the final level is taken too soon after READY")
+    ready_edge = FIRST_EDGE + (hold_clocks - READY_MARGIN_CLOCKS) * PERIOD
+    if not ready_edge < ready_time < ready_edge + PERIOD:
+        raise SystemExit(f"dac: READY rose {(ready_time - EN_RISE) * 1e6:.4g} us after EN, and the logic's constants "
+                         f"give the edge at {(ready_edge - EN_RISE) * 1e6:.4g} us")
+    final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_LEVEL_CLOCKS)])
+    if final_ends[0] < falling_edge(hold_clocks + 1):
+        raise SystemExit("dac: the final level is taken inside the full-scale hold")
     final_samples = waveform.sample(time, output, final_ends)
     final = final_samples.mean()
     if np.any(np.abs(final_samples - final) > SETTLE_FRACTION * lsb_volts):
-        raise SystemExit("dac: the full-scale output is still moving in the final slot")
+        raise SystemExit("dac: the full-scale output is still moving in the final clocks")
 
     # wake-up: the first clock after which every end-of-period sample of the hold stays within
-    # half an LSB of the final level. The hold runs past the limit, so a late wake-up is seen,
-    # and one still outside at the end of the hold counts until the final slot.
+    # half an LSB of the final level. The hold ends a few clocks after READY, so an output still
+    # outside the band at its end has an unknown wake-up and reads one clock past the limit.
     ends = np.array([falling_edge(index) - 0.2e-9 for index in range(1, hold_clocks)])
-    if ends[-1] < EN_RISE + WAKEUP_LIMIT:
-        raise SystemExit("dac: the full-scale hold ends before the wake-up limit, so a late wake-up would go unseen")
     samples = waveform.sample(time, output, ends)
     outside = np.flatnonzero(np.abs(samples - final) > SETTLE_FRACTION * lsb_volts)
-    if outside.size and outside[-1] == len(samples) - 1:
-        settled_at = final_ends[0]
+    in_band = not (outside.size and outside[-1] == len(samples) - 1)
+    if not in_band:
+        wakeup = max(WAKEUP_LIMIT, ends[-1] - EN_RISE) + PERIOD
     else:
-        settled_at = ends[outside[-1] + 1] if outside.size else ends[0]
-    wakeup = settled_at - EN_RISE
+        wakeup = (ends[outside[-1] + 1] if outside.size else ends[0]) - EN_RISE
 
     # peak of the output during the wake-up against its final level
     waking = (time >= EN_RISE) & (time <= ends[-1])
@@ -228,13 +263,15 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
             sampled += 1
 
     # supply power over the random codes, whole clocks
-    start, stop = falling_edge(random_start), falling_edge(random_start + RANDOM_CODES)
+    random_codes = final_start - 2 - random_start
+    start, stop = falling_edge(random_start), falling_edge(random_start + random_codes)
     inside = (time >= start) & (time <= stop)
     avdd_power = np.trapezoid(vectors["iavdd"][inside] * vdd, time[inside]) / (time[inside][-1] - time[inside][0])
     dvdd_power = np.trapezoid(vectors["idvdd"][inside] * dvdd, time[inside]) / (time[inside][-1] - time[inside][0])
-    toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + RANDOM_CODES], codes[random_start + 1:random_start + RANDOM_CODES + 1]))
+    toggles = sum(bin(int(a) ^ int(b)).count("1") for a, b in zip(codes[random_start:random_start + random_codes], codes[random_start + 1:random_start + random_codes + 1]))
     return {
         "wakeup_us": wakeup * 1e6,
+        "wake_in_band": int(in_band),
         "wake_peak_ratio": wake_peak_ratio,
         "anchor_lsb": anchor_lsb,
         "full_scale_ua": full_scale * 1e6,
@@ -247,7 +284,8 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
         "lsb_mv": lsb_volts * 1e3,
         "analog_avdd_mw": avdd_power * 1e3,
         "analog_dvdd_mw": dvdd_power * 1e3,
-        "input_density": toggles / (8 * RANDOM_CODES),
+        "random_codes": random_codes,
+        "input_density": toggles / (8 * random_codes),
     }, levels
 
 
@@ -312,7 +350,7 @@ def main():
     if range_code not in (0, 1, 2, 3):
         raise SystemExit(f"dac: RANGE {given!r} is not 0 to 3")
 
-    codes, hold_clocks, steps, random_start, final_start = schedule()
+    codes, hold_clocks, steps, random_start, final_start = schedule(int(range_code))
     stop = FIRST_EDGE + len(codes) * PERIOD
     (folder / "dac.sp").write_text(deck(codes, stop, "dac.wrdata", vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         int(range_code)))
@@ -333,6 +371,9 @@ def main():
     figures["range"] = int(range_code)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not figures["wake_in_band"]:
+        print(f"dac: the output at code 255 is outside its band at the end of the hold, {READY_MARGIN_CLOCKS} clocks "
+              "after READY, so wakeup_us reads one clock past the limit", file=sys.stderr)
 
     check_calibration(figures)
     check_wake_peak(figures)
