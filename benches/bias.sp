@@ -1,6 +1,7 @@
 * bias_gen and cal_ref, operating point, range steps and power-down
 
-.param tpd=0.5u trel=3u
+* BIAS length in clocks
+.param bias_clocks=60
 
 vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -13,27 +14,40 @@ iref refsup iref 20u
 vr0 range0 0 {dvdd}
 vr1 range1 0 {dvdd}
 
-* power-down from tpd to trel, then preset for 400 ns, two thirds of the BIAS state
+* power-down from tpd to trel, then the BIAS state of the sequencer
+* BIAS ends after the 3 clocks of the synchroniser and bias_clocks clocks, and the preset holds
+* one clock longer. The boost is raised a few ns after PD falls, once the logic's rail is up.
+.param tpd=0.5u trel=3u tclk=10n
+.param tbias={(3 + bias_clocks)*tclk}
 vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd+100p} {dvdd} {trel} {dvdd} {trel+100p} 0)
 vpdb pdbsrc 0 pwl(0 {dvdd} {tpd} {dvdd} {tpd+100p} 0 {trel} 0 {trel+100p} {dvdd})
-vpre presrc 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd} {trel+400n} {dvdd} {trel+400.1n} 0)
+vbst bstsrc 0 pwl(0 0 {trel+5n} 0 {trel+5.1n} {dvdd} {trel+tbias} {dvdd} {trel+tbias+100p} 0)
+vpre presrc 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd} {trel+tbias+tclk} {dvdd} {trel+tbias+tclk+100p} 0)
 rpd pdsrc pd 1k
 rpdb pdbsrc pdb 1k
+rbst bstsrc bst 1k
 rpre presrc pre 1k
+.csparam trel={trel} tbias={tbias}
 
 * calibration bus held at the memory gate level
 vcal cal 0 0.55
 
-xbias iref pd pdb range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
+xbias iref pd pdb bst range0 range1 vbn vbc vpre vswh vswl avdd dvdd 0 bias_gen
 xcal vbn vbc pd pdb pre cal avdd 0 cal_ref
 
-* gate load of the msb array and lsb segment on VBN and VBC
-xlbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=271 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlbc 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=287 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate load of the msb array and lsb segment on VBN and VBC, less the coarse source below
+xlbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=255 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbc 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=272 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one lsb unit, compared with a sixteenth of the reference
 xlu nlu vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xluc lsb vbc nlu 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vlsb lsb 0 0.55
+* coarse source of one msb cell, its drain held at the X level
+xcs0 ncs vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs1 ncsh vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs2 ncs vbn ncsh 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsc coarse vbc ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vcoarse coarse 0 0.55
 
 * wire
 cwbn vbn 0 1p
@@ -71,7 +85,7 @@ ill 0 vswl dc 0
 .options reltol=1e-5 vntol=1e-8
 
 .control
-save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) v(un) v(uc) v(uh) v(ul) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc) i(vbrkh) i(vbrkl)
+save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) i(vcoarse) @m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id] v(un) v(uc) v(uh) v(ul) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc) i(vbrkh) i(vbrkl)
 alter @m.xsenseh.msky130_fd_pr__nfet_01v8[m] = 1e-9
 alter @m.xsensel.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
 
@@ -88,6 +102,11 @@ let vswl = v(vswl)
 let vmirror_in = v(xcal.nmi)
 let ical_ua = i(vcal)*1e6
 let ical_r3 = ical_ua
+let irefs_a = abs(@m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id])
+set irefs = "$&irefs_a"
+let icoarse_ua = -i(vcoarse)*1e6
+let icoarses_a = -i(vcoarse)
+set icoarses = "$&icoarses_a"
 set icr3 = "$&ical_r3"
 let ilsb_ua = -i(vlsb)*1e6
 let ref_gain_err_pct = 100*(ical_ua/(16*ilsb_ua) - 1)
@@ -98,7 +117,7 @@ set vbcs = "$&vbc"
 set vpres = "$&vpre"
 set vswhs = "$&vswh"
 set vswls = "$&vswl"
-print iref_pin_v vbn vbc vpre vswh vswl vmirror_in ical_ua ical_r3 ilsb_ua ref_gain_err_pct iavdd_ua idvdd_ua
+print iref_pin_v vbn vbc vpre vswh vswl vmirror_in ical_ua ical_r3 ilsb_ua icoarse_ua ref_gain_err_pct iavdd_ua idvdd_ua
 
 * headroom of every reference unit, unit cascode, mirror device and mirror cascode
 let ref_headroom_v = 10
@@ -148,72 +167,66 @@ print ical_r2
 alter vr0 = $dvs
 
 * power-down and wake-up from the clamps, times after PD falls
+* The reference is taken at the mirror output, because the bus dump sinks it while PRE is high.
 tran 1n 5u
 meas tran iapd avg i(vdd) from=2.5u to=3u
 meas tran idpd avg i(vdvdd) from=2.5u to=3u
 let ipd_ua = -(iapd + idpd)*1e6
-meas tran ical_w400 find i(vcal) at=3.4u
-meas tran vbn_w400 find v(vbn) at=3.4u
-meas tran vbc_w400 find v(vbc) at=3.4u
-meas tran ical_w450 find i(vcal) at=3.45u
-meas tran vbn_w450 find v(vbn) at=3.45u
-meas tran vbc_w450 find v(vbc) at=3.45u
-meas tran ical_w600 find i(vcal) at=3.6u
-meas tran vbn_w600 find v(vbn) at=3.6u
-meas tran vbc_w600 find v(vbc) at=3.6u
-meas tran ical_w1000 find i(vcal) at=4u
-meas tran vbn_w1000 find v(vbn) at=4u
-meas tran vbc_w1000 find v(vbc) at=4u
-let wake400_err_pct = 100*(ical_w400*1e6/$icr3 - 1)
-let wake450_err_pct = 100*(ical_w450*1e6/$icr3 - 1)
-let wake600_err_pct = 100*(ical_w600*1e6/$icr3 - 1)
-let wake1000_err_pct = 100*(ical_w1000*1e6/$icr3 - 1)
-let vbn_wake400_mv = 1000*(vbn_w400 - $vbns)
-let vbn_wake450_mv = 1000*(vbn_w450 - $vbns)
-let vbn_wake600_mv = 1000*(vbn_w600 - $vbns)
-let vbn_wake1000_mv = 1000*(vbn_w1000 - $vbns)
-let vbc_wake400_mv = 1000*(vbc_w400 - $vbcs)
-let vbc_wake450_mv = 1000*(vbc_w450 - $vbcs)
-let vbc_wake600_mv = 1000*(vbc_w600 - $vbcs)
-let vbc_wake1000_mv = 1000*(vbc_w1000 - $vbcs)
-print ipd_ua wake400_err_pct wake450_err_pct wake600_err_pct wake1000_err_pct
-print vbn_wake400_mv vbn_wake450_mv vbn_wake600_mv vbn_wake1000_mv
-print vbc_wake400_mv vbc_wake450_mv vbc_wake600_mv vbc_wake1000_mv
+let bias_end_ns = 1e9*tbias
+let tend = trel + tbias
+set tends = "$&tend"
+set trels = "$&trel"
+let iref_out = abs(@m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id])
+let refrel = iref_out/$irefs - 1
+let coarserel = -i(vcoarse)/$icoarses - 1
+let errh = v(vswh) - $vswhs
+let errl = v(vswl) - $vswls
+let inwin = (time ge trel) * (time le trel + 2u)
 
-* largest excursion once settled, from 450 ns to 2 us after release
-meas tran icalmax max i(vcal) from=3.45u to=5u
-meas tran icalmin min i(vcal) from=3.45u to=5u
-meas tran vbnmax max v(vbn) from=3.45u to=5u
-meas tran vbnmin min v(vbn) from=3.45u to=5u
-meas tran vbcmax max v(vbc) from=3.45u to=5u
-meas tran vbcmin min v(vbc) from=3.45u to=5u
-let wake_after450_pct = 100*max(abs(icalmax*1e6/$icr3 - 1), abs(icalmin*1e6/$icr3 - 1))
-let vbn_after450_mv = 1000*max(abs(vbnmax - $vbns), abs(vbnmin - $vbns))
-let vbc_after450_mv = 1000*max(abs(vbcmax - $vbcs), abs(vbcmin - $vbcs))
-print wake_after450_pct vbn_after450_mv vbc_after450_mv
+* last time each lies outside its band, so one that never arrives reads the whole 2 us
+let tref = vecmax((abs(refrel) ge 0.003) * inwin * time)
+let tcoarse = vecmax((abs(coarserel) ge 0.003) * inwin * time)
+let twh = vecmax((abs(errh) ge 10m) * inwin * time)
+let twl = vecmax((abs(errl) ge 10m) * inwin * time)
+let ref_wake_ns = (tref gt trel) * 1e9*(tref - trel)
+let coarse_wake_ns = (tcoarse gt trel) * 1e9*(tcoarse - trel)
+let vswh_wake_ns = (twh gt trel) * 1e9*(twh - trel)
+let vswl_wake_ns = (twl gt trel) * 1e9*(twl - trel)
+print bias_end_ns ref_wake_ns coarse_wake_ns vswh_wake_ns vswl_wake_ns ipd_ua
+let late = (ref_wake_ns gt bias_end_ns) + (coarse_wake_ns gt bias_end_ns) + (vswh_wake_ns gt bias_end_ns) + (vswl_wake_ns gt bias_end_ns)
+set lates = "$&late"
 
-* rail start-up, last time each rail lies 10 mV or more from its level after PD falls
-let errh = abs(v(vswh) - $vswhs)
-let errl = abs(v(vswl) - $vswls)
-* last time point 10 mV or more away, so a rail that never arrives reads the whole 2 us
-let twh = vecmax((errh ge 10m) * (time ge 3u) * (time le 5u) * time)
-let twl = vecmax((errl ge 10m) * (time ge 3u) * (time le 5u) * time)
-let vswh_wake_ns = (twh gt 3u) * 1e9*(twh - 3u)
-let vswl_wake_ns = (twl gt 3u) * 1e9*(twl - 3u)
-meas tran vswh_peak max v(vswh) from=3u to=5u
-meas tran vswl_peak max v(vswl) from=3u to=5u
-let vswh_overshoot_mv = 1000*(vswh_peak - $vswhs)
-let vswl_overshoot_mv = 1000*(vswl_peak - $vswls)
-print vswh_wake_ns vswl_wake_ns vswh_overshoot_mv vswl_overshoot_mv
+* errors at the end of BIAS
+meas tran iref_end find iref_out at=$tends
+meas tran icoarse_end find i(vcoarse) at=$tends
+meas tran vbn_end find v(vbn) at=$tends
+meas tran vbc_end find v(vbc) at=$tends
+meas tran vswh_end find v(vswh) at=$tends
+meas tran vswl_end find v(vswl) at=$tends
+let ref_end_err_pct = 100*(iref_end/$irefs - 1)
+let coarse_end_err_pct = 100*(-icoarse_end/$icoarses - 1)
+let vbn_end_mv = 1000*(vbn_end - $vbns)
+let vbc_end_mv = 1000*(vbc_end - $vbcs)
+let vswh_end_mv = 1000*(vswh_end - $vswhs)
+let vswl_end_mv = 1000*(vswl_end - $vswls)
+print ref_end_err_pct coarse_end_err_pct vbn_end_mv vbc_end_mv vswh_end_mv vswl_end_mv
 
-* line peaks during the wake-up
-meas tran vbn_peak max v(vbn) from=3u to=5u
-meas tran vbc_peak max v(vbc) from=3u to=5u
-meas tran vpre_peak max v(vpre) from=3u to=5u
+* peaks during the wake-up
+meas tran ref_peak max refrel from=$trels to=5u
+meas tran coarse_peak max coarserel from=$trels to=5u
+meas tran vbn_peak max v(vbn) from=$trels to=5u
+meas tran vbc_peak max v(vbc) from=$trels to=5u
+meas tran vpre_peak max v(vpre) from=$trels to=5u
+meas tran vswh_peak max v(vswh) from=$trels to=5u
+meas tran vswl_peak max v(vswl) from=$trels to=5u
+let ref_overshoot_pct = 100*ref_peak
+let coarse_overshoot_pct = 100*coarse_peak
 let vbn_overshoot_mv = 1000*(vbn_peak - $vbns)
 let vbc_overshoot_mv = 1000*(vbc_peak - $vbcs)
 let vpre_overshoot_mv = 1000*(vpre_peak - $vpres)
-print vbn_overshoot_mv vbc_overshoot_mv vpre_overshoot_mv
+let vswh_overshoot_mv = 1000*(vswh_peak - $vswhs)
+let vswl_overshoot_mv = 1000*(vswl_peak - $vswls)
+print ref_overshoot_pct coarse_overshoot_pct vbn_overshoot_mv vbc_overshoot_mv vpre_overshoot_mv vswh_overshoot_mv vswl_overshoot_mv
 
 * rail levels under the switching load
 alter @ilh[dc] = 115u
@@ -356,5 +369,10 @@ print lfn0 lfc0 lfh0 lfh1 lfl0 lfl1
 print vbn_loop_pm_deg vbn_loop_ugf_mhz vbn_loop_dc_db vbn_loop_gm_db vbc_loop_pm_deg vbc_loop_ugf_mhz vbc_loop_dc_db vbc_loop_gm_db
 print vswh_loop_pm_deg vswh_loop_ugf_mhz vswh_loop_dc_db vswh_loop_gm_db vswh_bleed_pm_deg vswh_bleed_ugf_mhz vswh_bleed_dc_db vswh_bleed_gm_db vswh_load_pm_deg vswh_load_ugf_mhz vswh_load_dc_db vswh_load_gm_db
 print vswl_loop_pm_deg vswl_loop_ugf_mhz vswl_loop_dc_db vswl_loop_gm_db vswl_bleed_pm_deg vswl_bleed_ugf_mhz vswl_bleed_dc_db vswl_bleed_gm_db vswl_load_pm_deg vswl_load_ugf_mhz vswl_load_dc_db vswl_load_gm_db
+
+* a start-up that ends after BIAS voids the run
+if $lates > 0
+  echo Error: a bias quantity enters its band after the end of BIAS
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias_gen IREF PD PDB RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS
+.subckt bias_gen IREF PD PDB BST RANGE0 RANGE1 VBN VBC VPRE VSWH VSWL AVDD DVDD VSS
 
 * range decode, segment enables on DVDD
 * en5 = not (pd or (r1 and r0)), en6 = not (pd or r1), en78 = not (pd or r1 or r0)
@@ -79,6 +79,13 @@ xrisol nin VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * vbn buffer, unity-gain ota with its output on the line
 * 4 lsb units, 8 uA tail
 xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* slew boost while BST is high, a second tail on the buffer input
+* nin runs 0.3 to 0.5 V above VBN while the line comes up, so this tail conducts mainly then.
+* The 20 kohm keeps its share small once the line is at its level, so the buffer offset moves
+* little when BST falls. Without it the release kicked VBN by 0.9 mV.
+xvtb nvt nin nvtr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrvt nvtr nvtb VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xvts nvtb BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long, for a low systematic offset
 xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -122,6 +129,11 @@ xbpd vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=
 xbks vbp VBC nbk AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tens of uA at wake-up
 xbkn nbk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the same pull-down three times stronger while BST is high, with its own release
+* four times xbks, so the release does not limit the current
+xbkr vbp VBC nbkr AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbkb nbkr VBN nbkb VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbkbs nbkb BST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate VBC
 * the unit source drain sits at the drop across rbc
@@ -133,7 +145,17 @@ xbcd nbt VBC nbc VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20
 xrbc nbc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32
 * the testbench opens the loop at xrinc
 xrinc nbt ninc VSS sky130_fd_pr__res_high_po w=0.35 l=5
-xrbcisol ninc VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrbcisol ninc nbci VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* Opened while BST is high and VBC lies below about 0.6 V, so the 10 uA of xbcp lifts nbt at
+* once and xbch charges the line, instead of VBC following nbt through rbcisol on its 250 ns
+* time constant. The buffer closes the loop above that level.
+* a few kohm on, small against rbcisol
+xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbcir nbci nbcg VBC AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level detector on VBC, a weak pull-up that draws current only while BST is high
+xbcgp nbcg VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbcgn nbcg VBC nbcgs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbcgs nbcgs BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wake-up charge of the VBC line
 xbch AVDD ninc VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
