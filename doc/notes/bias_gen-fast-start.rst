@@ -127,4 +127,7 @@ Open items
 No BIAS length up to 60 clocks passes the testbench at every corner. The kick when BST and PRE fall is the
 first item. The coarse source also reads about 1 % off its final current while BST is high at ff_85C_1v98
 with VBN and VBC within 0.1 mV of their levels (trial h1), and the cause has not been traced. The dac
-testbench (wake_peak_ratio) and the RANGE 0 wake-up were not run after the change.
+testbench (wake_peak_ratio) was not run after the change. At RANGE 0 and tt_27C_1v80 (the wake-up transient
+of the bias testbench with both range pins low, by hand, run build/you/hand/r0_tt_27C_1v80) VBN peaks
+17 mV and VSWH 58 mV above their final levels and the reference 7.3 % above its final value, so the boost
+overshoots at the lowest range. No such run was made on the unchanged bias_gen.
