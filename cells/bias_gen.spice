@@ -130,8 +130,9 @@ xbks vbp VBC nbk AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * tens of uA at wake-up
 xbkn nbk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the same pull-down three times stronger while BST is high, with its own release
-* four times xbks, so the release does not limit the current
-xbkr vbp VBC nbkr AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt, because at ss, 85 C a standard release stopped vbp near 0.75 V with VBC at 0 V, above the
+* level of 0.55 V that xbcp needs, and VBC waited 200 ns for it
+xbkr vbp VBC nbkr AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbkb nbkr VBN nbkb VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbkbs nbkb BST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -158,6 +159,10 @@ xbcgn nbcg VBC nbcgs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xbcgs nbcgs BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wake-up charge of the VBC line
 xbch AVDD ninc VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Clamps nbt one lvt threshold above VBC and so mirrors the current of xbcp that xbcd does not
+* yet take into xbch at ten times. The charge then stops as VBC reaches its level, where nbt
+* ran to AVDD before and VBC rose 160 mV past its level at ff. In RUN nbt sits at VBC, so it is off.
+xbcl nbt nbt VBC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbc buffer, as on VBN
 * 4 lsb units, 8 uA tail
