@@ -1,7 +1,7 @@
 * bias_gen and cal_ref, operating point, range steps and power-down
 
 * BIAS length in clocks
-.param bias_clocks=60
+.param bias_clocks=45
 
 vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -85,7 +85,7 @@ ill 0 vswl dc 0
 .options reltol=1e-5 vntol=1e-8
 
 .control
-save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) i(vcoarse) @m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id] v(un) v(uc) v(uh) v(ul) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc) i(vbrkh) i(vbrkl)
+save v(dvdd) v(iref) v(vbn) v(vbc) v(vpre) v(vswh) v(vswl) v(xcal.nmi) i(vcal) i(vdd) i(vdvdd) i(vlsb) i(vcoarse) @m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcsc.msky130_fd_pr__nfet_01v8[id] v(un) v(uc) v(uh) v(ul) v(xbias.nin) v(xbias.ninc) i(vbrkn) i(vbrkc) i(vbrkh) i(vbrkl)
 alter @m.xsenseh.msky130_fd_pr__nfet_01v8[m] = 1e-9
 alter @m.xsensel.msky130_fd_pr__pfet_01v8_lvt[m] = 1e-9
 
@@ -105,7 +105,7 @@ let ical_r3 = ical_ua
 let irefs_a = abs(@m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id])
 set irefs = "$&irefs_a"
 let icoarse_ua = -i(vcoarse)*1e6
-let icoarses_a = -i(vcoarse)
+let icoarses_a = @m.xcsc.msky130_fd_pr__nfet_01v8[id]
 set icoarses = "$&icoarses_a"
 set icr3 = "$&ical_r3"
 let ilsb_ua = -i(vlsb)*1e6
@@ -178,7 +178,10 @@ set tends = "$&tend"
 set trels = "$&trel"
 let iref_out = abs(@m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id])
 let refrel = iref_out/$irefs - 1
-let coarserel = -i(vcoarse)/$icoarses - 1
+* The coarse current is taken at the cascode's drain current. The source current of vcoarse
+* rings from sample to sample by about 1 % on the trapezoidal integration.
+let icoarse_out = @m.xcsc.msky130_fd_pr__nfet_01v8[id]
+let coarserel = icoarse_out/$icoarses - 1
 let errh = v(vswh) - $vswhs
 let errl = v(vswl) - $vswls
 let inwin = (time ge trel) * (time le trel + 2u)
@@ -198,13 +201,13 @@ set lates = "$&late"
 
 * errors at the end of BIAS
 meas tran iref_end find iref_out at=$tends
-meas tran icoarse_end find i(vcoarse) at=$tends
+meas tran icoarse_end find icoarse_out at=$tends
 meas tran vbn_end find v(vbn) at=$tends
 meas tran vbc_end find v(vbc) at=$tends
 meas tran vswh_end find v(vswh) at=$tends
 meas tran vswl_end find v(vswl) at=$tends
 let ref_end_err_pct = 100*(iref_end/$irefs - 1)
-let coarse_end_err_pct = 100*(-icoarse_end/$icoarses - 1)
+let coarse_end_err_pct = 100*(icoarse_end/$icoarses - 1)
 let vbn_end_mv = 1000*(vbn_end - $vbns)
 let vbc_end_mv = 1000*(vbc_end - $vbcs)
 let vswh_end_mv = 1000*(vswh_end - $vswhs)

@@ -83,9 +83,11 @@ xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.5
 * nin runs 0.3 to 0.5 V above VBN while the line comes up, so this tail conducts mainly then.
 * The 20 kohm keeps its share small once the line is at its level, so the buffer offset moves
 * little when BST falls. Without it the release kicked VBN by 0.9 mV.
-xvtb nvt nin nvtr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvt nvtr nvtb VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xvts nvtb BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch sits on the drain side. Below the resistor it let the source of xvtb float up by
+* half a volt when BST fell, and the gate charge lifted nin by 10 mV and VBN by 0.4 mV.
+xvts nvt BST nvtd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvtb nvtd nin nvtr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrvt nvtr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22
 * long, for a low systematic offset
 xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -150,9 +152,10 @@ xrbcisol ninc nbci VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * Opened while BST is high and VBC lies below about 0.6 V, so the 10 uA of xbcp lifts nbt at
 * once and xbch charges the line, instead of VBC following nbt through rbcisol on its 250 ns
 * time constant. The buffer closes the loop above that level.
-* a few kohm on, small against rbcisol
-xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbcir nbci nbcg VBC AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Minimum width, because the channel charge of a 4 um switch on the BST edge moved VBC by
+* 0.5 mV and the coarse source by 0.5 %. The on-resistance stays small against rbcisol.
+xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbcir nbci nbcg VBC AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level detector on VBC, a weak pull-up that draws current only while BST is high
 xbcgp nbcg VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbcgn nbcg VBC nbcgs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
