@@ -85,8 +85,10 @@ xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.5
 * little when BST falls. Without it the release kicked VBN by 0.9 mV.
 * The switch sits on the drain side. Below the resistor it let the source of xvtb float up by
 * half a volt when BST fell, and the gate charge lifted nin by 10 mV and VBN by 0.4 mV.
+* Short, because in RUN its channel hangs on nin, and at w = 2 um, l = 2 um it cost the VBN loop
+* 2 degrees at ss, -40 C.
 xvts nvt BST nvtd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvtb nvtd nin nvtr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvtb nvtd nin nvtr VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrvt nvtr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22
 * long, for a low systematic offset
 xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -152,9 +154,10 @@ xrbcisol ninc nbci VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * Opened while BST is high and VBC lies below about 0.6 V, so the 10 uA of xbcp lifts nbt at
 * once and xbch charges the line, instead of VBC following nbt through rbcisol on its 250 ns
 * time constant. The buffer closes the loop above that level.
-* Minimum width, because the channel charge of a 4 um switch on the BST edge moved VBC by
-* 0.5 mV and the coarse source by 0.5 %. The on-resistance stays small against rbcisol.
-xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xbcis is narrow, because the channel charge of a 4 um switch on the BST edge moved VBC by
+* 0.5 mV and the coarse source by 0.5 %. At 0.42 um its on-resistance in RUN took 7 degrees
+* from the VBC loop at ss, -40 C.
+xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbcir nbci nbcg VBC AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level detector on VBC, a weak pull-up that draws current only while BST is high
 xbcgp nbcg VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -240,6 +243,9 @@ xwm nwu ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696
 xrw nwu VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 * wide lvt, conducts with 1.5 V on its gate at ss, -40 C
 xaw nz nwu nzr VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* holds the integrator at the diode for the whole of BIAS, because xaw lets go while the pass
+* stage still ramps, and the integrator then wound up and VSWH came down from 12 mV above its level
+xawb nz BST nzr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the degeneration keeps the stage transconductance within a factor of three from the
 * bleed current to the full switching load
 xcs ngp no1 ncs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
