@@ -178,8 +178,8 @@ set tends = "$&tend"
 set trels = "$&trel"
 let iref_out = abs(@m.xcal.xmcb.msky130_fd_pr__pfet_01v8_lvt[id])
 let refrel = iref_out/$irefs - 1
-* The coarse current is taken at the cascode's drain current. The source current of vcoarse
-* rings from sample to sample by about 1 % on the trapezoidal integration.
+* The coarse current is the drain current of its cascode, because the source current of vcoarse
+* rings from sample to sample by about 1 % under the trapezoidal integration.
 let icoarse_out = @m.xcsc.msky130_fd_pr__nfet_01v8[id]
 let coarserel = icoarse_out/$icoarses - 1
 let errh = v(vswh) - $vswhs

@@ -85,7 +85,7 @@ xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.5
 * little when BST falls. Without it the release kicked VBN by 0.9 mV.
 * The switch sits on the drain side. Below the resistor it let the source of xvtb float up by
 * half a volt when BST fell, and the gate charge lifted nin by 10 mV and VBN by 0.4 mV.
-* Short, because in RUN its channel hangs on nin, and at w = 2 um, l = 2 um it cost the VBN loop
+* Small, because in RUN its channel hangs on nin, and at w = 2 um, l = 2 um it cost the VBN loop
 * 2 degrees at ss, -40 C.
 xvts nvt BST nvtd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvtb nvtd nin nvtr VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -83,7 +83,7 @@ xrpc nrp vpc nra AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45
 xrpn nrs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16.2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrpnc nrp VBC nrs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the mirror gate to the replica
-* Narrow and driven through about 5 ns of RC, because the channel charge of a 2 um switch
+* Narrow and driven through about 3 ns of RC, because the channel charge of a 2 um switch
 * on the 100 ps edge of PRE moved the reference by 1.7 %, after the end of BIAS.
 xrpg PRE npre VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrpcp npre VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -4,6 +4,7 @@ Fast start of the bias lines
 The sequencer raises BST a few ns after PD falls and lowers it at the end of BIAS, and bias_gen uses it to
 speed up the start of its lines. Every boost is off while BST is low, which is its state in power-down and
 in RUN, so the operating point, the loop gains and the power-down current are those of the lines without it.
+BIAS is 45 clocks long (``bias_clocks`` in the bias testbench), so it ends 480 ns after PD falls.
 
 ====  =========  ==================================================================================
 Pin   Level      Function
@@ -14,88 +15,164 @@ BST   DVDD       high from a few ns after PD falls until the end of BIAS, low in
 Symptom
 -------
 
-At ss_85C_1v62 the CAL reference reached 0.3 % of its final value 956 ns after PD fell, and VSWH and VSWL
-reached 10 mV of their levels at 1084 and 1155 ns. ff_85C_1v62 was slower still (1121 ns for the
-reference). A 30-clock BIAS ends 330 ns after PD falls, and no corner met it.
+With the unchanged bias_gen at ss_85C_1v62 the CAL reference reached 0.3 % of its final value 956 ns after
+PD fell, and VSWH and VSWL reached 10 mV of their levels at 1084 and 1155 ns. A first set of boosts brought
+the reference to 645 ns at that corner, still late, because the start waited for vbp and the release of the
+boosts at the end of BIAS and the fall of PRE moved the reference out of its band again.
 
 Cause
 -----
 
-The lines start in a chain. The start diode holds VBN about 100 mV low until VBC is up, so vbp, and with it
-the current of xbcp, stays low during that hold. VBC then follows nbt through rbcisol with a time constant
-near 250 ns, because the VBC buffer cannot work while its inputs sit below about 0.5 V. Once VBC releases the
-hold, the VBN buffer brings the 36 pF line up at 0.2 to 0.6 mV/ns, limited by its tail and its pmos mirror.
-VSWH and VSWL follow vbp, VBN and VBC.
+The lines start in a chain. The start diode holds VBN about 100 mV low until VBC is up, and every current
+taken from VBN, among them the vbp pull-down and the buffer tails, then runs at about a ninth of its level.
+At ss, 85 C the vbp pull-down passes through a release pfet whose gate is VBC. With VBC at 0 V that pfet
+stops vbp near 0.75 V, above the 0.55 V that xbcp needs, so VBC only started 200 ns after PD fell.
+
+Three edges at the end of BIAS moved the outputs after they had settled:
+
+- xvts sat below the 20 kOhm resistor of xvtb. When BST fell, the source of xvtb floated up by half a volt
+  and its gate charge lifted nin by 10 mV and VBN by 0.4 mV (0.2 % on the reference).
+- The 4 um pfet switches across rbcisol moved VBC by 0.5 mV on the BST edge, and the coarse source follows
+  VBC by about 1 %/mV for a few ns.
+- The 2 um preset switch of cal_ref on the 100 ps PRE edge moved the reference by 1.7 % for about a
+  nanosecond, one clock after the end of BIAS.
+
+The coarse current as the testbench read it also rang from sample to sample by about 1 % while BST was
+high. It was the source current of vcoarse under the trapezoidal integration, and its two-sample mean is
+the operating-point current. The testbench now reads the drain current of the cascode xcsc, as it reads the
+reference at the mirror device.
 
 Design
 ------
 
-Three boosts act while BST is high.
+The boosts of the first attempt stay (rbcisol opened below about 0.6 V on VBC with its detector, the tail
+xvtb on the VBN buffer and the stronger vbp pull-down xbkb), with these changes:
 
-- xbcis and xbcir open rbcisol while VBC lies below about 0.6 V. nbt then rises with vbp and xbch charges VBC
-  directly. A detector on VBC (xbcgp, xbcgn, xbcgs) closes xbcir above that level, so the buffer closes the
-  loop as in RUN for the rest of BIAS. Opening rbcisol for the whole of BIAS sent VBC 39 mV above its level.
-- xvtb adds a tail to the VBN buffer with its gate on nin, which lies 0.3 to 0.5 V above VBN while the line
-  comes up. The 20 kOhm xrvt limits its share once the line is at its level.
-- xbkb pulls vbp down three times harder than xbkn, behind its own release xbkr on VBC.
+- xbkr, the release of the BST pull-down on vbp, is a pfet_01v8_lvt. It pulls vbp below 0.55 V at ss,
+  85 C and still lets go as VBC rises, because its source follows vbp and its gate is VBC.
+- xbcl, a diode-connected lvt nfet from nbt to VBC (W = 1 um), holds nbt one threshold above VBC. xbch
+  (W = 10 um) shares its gate, so it charges VBC with ten times the part of the xbcp current that xbcd does
+  not yet take, and the charge ends as VBC reaches its level. Before, nbt ran to AVDD, and with the
+  stronger pull-down VBC rose 160 mV above its level at ff. In RUN nbt sits at VBC and xbcl is off.
+- xvts is the drain-side switch of xvtb, so the source of xvtb stays at its resistor when BST falls. xvtb
+  is 1 um by 1 um, because in RUN its channel now hangs on nin.
+- xbcis is 1.5 um and xbcir 1 um wide.
+- xawb holds the VSWH integrator at its diode while BST is high. xaw lets go while the pass stage still
+  ramps VSWH, and the integrator then wound up and VSWH came down from 12 mV above its level.
+- In cal_ref the preset switch xrps is 0.5 um wide and its gate is driven from PRE through about 3 ns of RC
+  (xrpg, xrpcp).
+
+Every new path is switched by BST or carries no current in RUN, and no bias current is added. The bias AVDD
+current and the power-down current of the testbench are those before the change (table below).
 
 Results
 -------
 
-Bias testbench, schematic. Before is the unchanged bias_gen with the new testbench at a 30-clock BIAS
-(runs ``signoff sim ... bias --corner NAME --schematic``, build/you/b0). After is the new bias_gen with a
-60-clock BIAS (build/you/c3). The sign-off corners run from signoff/rinsetrim.toml and the others from
-flow/crossings.toml. Times are after PD falls, the last entry into the band.
+Bias testbench, schematic, 45-clock BIAS, runs ``signoff sim ... bias --corner NAME --schematic`` in
+build/d/f3/NAME. tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 run from signoff/rinsetrim.toml and the others
+from flow/crossings.toml (ss_85C_1v62 is not yet a corner of signoff/rinsetrim.toml in this tree). Times
+are after PD falls, the last entry into the band (reference and coarse 0.3 %, rails 10 mV), and BIAS ends
+at 480 ns. Before is main's bias_gen, which does not use BST, with a 30-clock BIAS (runs build/you/b0 of
+the first attempt), whose coarse times were read from the source current of vcoarse. Every run after
+the change passes its start-up check.
 
-=====================  ================  ================  ================  ================
-Corner, before/after   reference (ns)    coarse (ns)       VSWH (ns)         VSWL (ns)
-=====================  ================  ================  ================  ================
-tt_27C_1v80            620/697           600/676           546/351           569/386
-ss_n40C_1v62           504/688           476/670           434/362           456/455
-ff_85C_1v98            790/714           770/687           662/517           709/402
-ss_85C_1v62            956/645           933/630           1084/730          1155/518
-ff_85C_1v62            1121/722          1102/694          999/709           1046/735
-tt_n40C_1v80           449/693           424/674           436/279           497/277
-tt_85C_1v80            846/641           825/676           741/602           941/467
-ss_n40C_1v62_rc_low    600/693           598/671           580/469           560/392
-ff_85C_1v98_rc_high    462/641           437/680           403/293           487/327
-=====================  ================  ================  ================  ================
+=====================  ===============  ===============  ===============  ===============
+Corner, before/after   reference (ns)   coarse (ns)      VSWH (ns)        VSWL (ns)
+=====================  ===============  ===============  ===============  ===============
+tt_27C_1v80            620/267          600/253          546/280          569/277
+ss_n40C_1v62           504/354          476/329          434/312          456/411
+ff_85C_1v98            790/349          770/331          662/304          709/366
+ss_85C_1v62            956/442          933/426          1084/473         1155/469
+ff_85C_1v62            1121/456         1102/440         999/428          1046/435
+tt_n40C_1v80           449/288          424/313          436/200          497/302
+tt_85C_1v80            846/364          825/348          741/362          941/384
+ss_n40C_1v62_rc_low    600/387          598/380          580/384          560/328
+ff_85C_1v98_rc_high    462/238          437/208          403/247          487/314
+=====================  ===============  ===============  ===============  ===============
 
-Every run after the change fails its check, because the reference and the coarse source enter their bands
-for the last time 10 to 90 ns after the end of BIAS. At ff_85C_1v98 (trial h1 below) the reference lies within
-0.1 % from 420 ns on, and BST falling and PRE falling one clock later move it out again by up to 0.6 %. At
-ss_85C_1v62 VSWH also approaches from above and is still 12 mV high at the end of BIAS.
+Errors at the end of BIAS, after the change:
 
 =====================  ==============  ==============  ==============  ==============
-Corner, before/after   VBN peak (mV)   VBC peak (mV)   VSWH peak (mV)  VSWL peak (mV)
+Corner                 reference (%)   coarse (%)      VSWH (mV)       VSWL (mV)
 =====================  ==============  ==============  ==============  ==============
-tt_27C_1v80            0.0/0.4         0.0/1.2         8.9/7.7         7.9/4.1
-ss_n40C_1v62           2.6/2.7         2.8/6.4         2.9/0.8         9.9/10.9
-ff_85C_1v98            0.0/0.5         0.0/1.1         7.2/12.2        7.1/8.3
-ss_85C_1v62            0.0/0.5         0.0/1.2         11.2/12.5       12.1/8.1
-ff_85C_1v62            0.0/0.5         0.0/1.2         7.7/12.5        6.5/11.3
-tt_n40C_1v80           20.1/7.1        7.1/4.1         12.5/1.0        14.0/5.0
-tt_85C_1v80            0.0/0.5         0.0/1.1         9.8/12.9        10.1/8.2
-ss_n40C_1v62_rc_low    0.0/0.4         0.0/1.0         20.4/46.3       7.5/7.7
-ff_85C_1v98_rc_high    2.0/0.5         0.3/1.7         10.0/5.5        0.8/0.0
+tt_27C_1v80            +0.02           -0.01           +0.1            +1.4
+ss_n40C_1v62           +0.14           +0.00           -3.7            +5.7
+ff_85C_1v98            -0.03           -0.01           +5.2            -1.0
+ss_85C_1v62            +0.10           +0.04           -9.1            -6.3
+ff_85C_1v62            -0.10           -0.04           -1.8            +2.6
+tt_n40C_1v80           +0.04           -0.01           -1.1            +0.9
+tt_85C_1v80            +0.04           -0.00           +0.5            +4.8
+ss_n40C_1v62_rc_low    +0.13           -0.01           -2.5            +6.5
+ff_85C_1v98_rc_high    -0.03           -0.01           +3.2            -4.9
 =====================  ==============  ==============  ==============  ==============
 
-Peaks are above the level at the operating point, RANGE 3.
+Largest excursion above the operating point during the wake-up at RANGE 3, before/after for VBN and VBC
+(before from the first attempt's table). With main's bias_gen VPRE peaks 256 mV above its level at
+ff_85C_1v98 and 184 mV at ss_n40C_1v62, and the reference 5.1 % above its value at ss_n40C_1v62 (hand runs
+build/me/m0r3_CORNER).
 
-=====================  ===========  ===========  ===========  ===========
-Loop phase margin,     VBN (deg)    VBC (deg)    VSWH (deg)   VSWL (deg)
-before/after
-=====================  ===========  ===========  ===========  ===========
-tt_27C_1v80            71.0/69.8    70.8/70.2    68.6/68.6    72.3/72.3
-ss_n40C_1v62           65.8/64.0    70.4/69.6    73.9/73.9    67.7/67.6
-ff_85C_1v98            73.7/72.8    71.2/70.7    64.5/64.5    73.5/73.5
-ss_85C_1v62            71.8/70.5    71.9/71.5    70.6/70.6    74.2/74.2
-=====================  ===========  ===========  ===========  ===========
+=====================  =============  =============  =============  ===============
+Corner                 VBN (mV)       VBC (mV)       VPRE (mV)      reference (%)
+=====================  =============  =============  =============  ===============
+tt_27C_1v80            0.0/0.2        0.0/0.4        7.5            0.15
+ss_n40C_1v62           2.6/3.4        2.8/10.2       2.0            5.41
+ff_85C_1v98            0.0/0.2        0.0/7.4        221.3          0.14
+ss_85C_1v62            0.0/0.2        0.0/0.8        0.1            0.16
+ff_85C_1v62            0.0/0.2        0.0/0.5        51.9           0.16
+tt_n40C_1v80           20.1/12.6      7.1/14.2       3.4            7.30
+tt_85C_1v80            0.0/0.2        0.0/0.6        71.4           0.12
+ss_n40C_1v62_rc_low    0.0/0.1        0.0/0.4        0.0            0.16
+ff_85C_1v98_rc_high    2.0/1.4        0.3/21.1       231.8          0.19
+=====================  =============  =============  =============  ===============
 
-The margins are measured with BST low. The VBN and VBC margins fall by up to 1.8 deg, from the gate and
-drain loads of xvtb and the on-resistance of xbcis and xbcir in series with rbcisol. The bias AVDD current is
-unchanged (309.1 uA at ss_85C_1v62, 310.8 uA at ff_85C_1v98) and the power-down current of the testbench
-moved from 0.045 to 0.046 uA at ff_85C_1v98.
+The reference peaks at ss_n40C_1v62 and tt_n40C_1v80 come from VBN, which the start diode releases
+there before VBC is at its level. VBC at ff_85C_1v98_rc_high and VPRE at ff come down from above.
+
+Loop phase margins and unity-gain frequencies at the sign-off corners, with BST low. Before is the
+unchanged bias_gen (first attempt's table), after is build/d/f3.
+
+=====================  =================  =================  =================  =================
+Corner, before/after   VBN (deg, MHz)     VBC (deg, MHz)     VSWH (deg, MHz)    VSWL (deg, MHz)
+=====================  =================  =================  =================  =================
+tt_27C_1v80            71.0/70.5, 2.62    70.8/68.7, 5.36    68.6/68.6, 3.53    72.3/72.2, 10.78
+ss_n40C_1v62           65.8/64.9, 3.68    70.4/67.9, 6.00    73.9/73.9, 3.92    67.7/67.5, 11.23
+ff_85C_1v98            73.7/73.4, 2.04    71.2/69.5, 4.81    64.5/64.5, 3.21    73.5/73.5, 10.04
+ss_85C_1v62            71.8/71.2, 2.29    71.9/70.5, 4.57    70.6/70.6, 2.76    74.2/74.1, 8.48
+=====================  =================  =================  =================  =================
+
+Currents of the bias testbench after the change. The unchanged bias_gen drew 310.9, 305.3, 310.8 and
+309.1 uA from AVDD at these corners and 0.045 uA in power-down at ff_85C_1v98.
+
+=====================  ==================  ==================
+Corner                 bias AVDD (uA)      power-down (uA)
+=====================  ==================  ==================
+tt_27C_1v80            310.9               0.036
+ss_n40C_1v62           305.4               0.029
+ff_85C_1v98            310.8               0.045
+ss_85C_1v62            309.1               0.036
+=====================  ==================  ==================
+
+RANGE 0
+-------
+
+With both range pins low the wake-up transient of the bias testbench was run by hand (build/me/fr0_CORNER
+after, build/me/m0r0_CORNER for main's bias_gen). Peaks are above the RANGE 0 operating point, and the
+times are the same last entries as above.
+
+=============  ==============  ==============  ==============  ==============  ===============
+Corner         VBN (mV)        VBC (mV)        VPRE (mV)       reference (%)   reference (ns)
+=============  ==============  ==============  ==============  ==============  ===============
+tt_27C_1v80    25.3/20.7       17.6/14.1       not read/44.8   12.3/0.69       886/385
+ss_n40C_1v62   34.8/30.0       86.8/65.8       229.1/11.0      47.0/25.5       871/604
+ff_85C_1v98    10.7/6.2        1.8/123.3       249.8/226.1     1.09/1.49       955/449
+ss_85C_1v62    1.2/2.7         2.4/6.6         232.6/1.9       1.98/3.96       1018/550
+=============  ==============  ==============  ==============  ==============  ===============
+
+The VBN peak at RANGE 0 falls about 70 ns after PD, while VBC is still near 0 V and the unit sources carry
+no current. At ff_85C_1v98 the lvt release pulls vbp 130 mV below its RANGE 0 level, so xbcp runs at about
+three times its current and VBC rises 123 mV past its level before it comes back. A pull-down of a third
+of the width (xbkb W = 8 um, trial x4) holds that to 47 mV and the reference peak to 1.12 %, but VSWH at
+ss_85C_1v62 then enters its band at 483 ns, after a 45-clock BIAS.
 
 Trials
 ------
@@ -121,13 +198,51 @@ as above without the VBN tail                   reference 763 ns, VSWL 892 ns (6
 VBN tail with 20 kOhm (adopted), 40 kOhm        reference 645 and 650 ns, VSWH 730 and 772 ns       r22, r44
 ==============================================  ==================================================  =======
 
+The trials below changed bias_gen, and the last ones cal_ref, on top of the design above. The hand runs
+(build/me/TRIAL_CORNER) take the wake-up transient of the bias testbench with the sign-off start-up file,
+and the runs named f2 and ab1 to ab4 are ``signoff sim`` runs in build/d (their names are not those of
+the table above). The corner is ss_85C_1v62 unless
+the row names another, and the BIAS length is 45 clocks unless it says 30.
+
+=================================================  ==================================================  =======
+Change                                             Figures                                             Run
+=================================================  ==================================================  =======
+both buffers three times, 30-clock BIAS            VBN 3.4 mV and VBC 10.7 mV above their levels at    e1
+                                                   ff_85C_1v98, reference 630 ns
+nmos release of xbkb on the VBC detector,          reference 423 ns, VBC 239 mV high at ff_85C_1v98,   p1
+30-clock BIAS                                      vbp dips 34 mV when BST falls
+lvt release xbkr (adopted), 30-clock BIAS          reference 444 ns, VBC 162 mV high at ff_85C_1v98    p2
+as above, xbkb W = 8 um                            VBC 75 mV high at ff_85C_1v98                       p3
+lvt release and the clamp xbcl (adopted),          reference 472 ns, VBC peak 1.4 mV at ff_85C_1v98    p4
+30-clock BIAS
+as above without xvtb                              reference 660 ns                                    p5
+pull-up on VBN from the xva current above 0.6      VBN 13.7, 6.4 and 2.8 mV above its level, because   p7, p9,
+of the tail, gain 16, 8 and 4                      VBN runs ahead of VBC                               p8
+IREF excess through a second release pfet,         VBN 650 mV low at 100 ns, reference 1162 ns         p10
+mirrored into vbp and the buffer tails
+xvts on the drain side of xvtb (adopted)           VBN moves 0.04 mV instead of 0.4 mV when BST        p12
+                                                   falls, tt_27C_1v80
+preset switch 0.5 um                               reference 490 ns at tt_27C_1v80, a 0.4 % spike      p12r
+                                                   when PRE falls
+as above with the RC on its gate (adopted)         reference 326 ns at tt_27C_1v80                     p12q
+xbcis 0.42 um, xbcir 1 um                          VBC loop 62.2 deg at ss_n40C_1v62                   f2
+xbcis 4 um, 1.5 um (adopted)                       VBC loop 69.5 and 67.9 deg at ss_n40C_1v62          ab1, ab3
+VSWH integrator held during BIAS (adopted)         VSWH 469 ns instead of 625 ns                       w1
+VSWL integrator held the same way                  VSWL 607 ns, and 612 ns at ff_85C_1v62              w3l
+xbcl 2 um and 1.4 um                               VBC peak 1.7 mV instead of 17.8 mV at               w2, w3
+                                                   ff_85C_1v98_rc_high, VSWL 641 ns (2 um) and 587 ns
+                                                   at ff_85C_1v62 (1.4 um)
+xvtb 1 um by 1 um (adopted)                        VBN loop 64.9 instead of 62.5 deg at ss_n40C_1v62   ab4
+xbkb W = 8 um                                      VBC peak 47 mV instead of 123 mV at ff_85C_1v98,    x4r0, x4
+                                                   RANGE 0, VSWH 483 ns
+=================================================  ==================================================  =======
+
+
 Open items
 ----------
 
-No BIAS length up to 60 clocks passes the testbench at every corner. The kick when BST and PRE fall is the
-first item. The coarse source also reads about 1 % off its final current while BST is high at ff_85C_1v98
-with VBN and VBC within 0.1 mV of their levels (trial h1), and the cause has not been traced. The dac
-testbench (wake_peak_ratio) was not run after the change. At RANGE 0 and tt_27C_1v80 (the wake-up transient
-of the bias testbench with both range pins low, by hand, run build/you/hand/r0_tt_27C_1v80) VBN peaks
-17 mV and VSWH 58 mV above their final levels and the reference 7.3 % above its final value, so the boost
-overshoots at the lowest range. No such run was made on the unchanged bias_gen.
+A shorter BIAS is limited by ss_85C_1v62 (VSWH 473 ns, VSWL 469 ns) and ff_85C_1v62 (reference 456 ns),
+so 42 clocks would fail. The dac testbench (wake_peak_ratio, pd_current) and the cal testbench were not
+run after the change, so the output peak at RANGE 0 to 3 is known only through the reference and VBC
+peaks above, in particular the 123 mV VBC peak at ff_85C_1v98, RANGE 0. The VBN and reference peaks at
+the cold corners remain, as with the unchanged bias_gen.
