@@ -79,6 +79,17 @@ xrisol nin VBN VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * vbn buffer, unity-gain ota with its output on the line
 * 4 lsb units, 8 uA tail
 xvt nvt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* slew boost while BST is high, a second tail on the buffer input
+* nin runs 0.3 to 0.5 V above VBN while the line comes up, so this tail conducts mainly then.
+* The 20 kohm keeps its share small once the line is at its level, so the buffer offset moves
+* little when BST falls. Without it the release kicked VBN by 0.9 mV.
+* The switch sits on the drain side. Below the resistor it let the source of xvtb float up by
+* half a volt when BST fell, and the gate charge lifted nin by 10 mV and VBN by 0.4 mV.
+* Small, because in RUN its channel hangs on nin, and at w = 2 um, l = 2 um it cost the VBN loop
+* 2 degrees at ss, -40 C.
+xvts nvt BST nvtd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvtb nvtd nin nvtr VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrvt nvtr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22
 * long, for a low systematic offset
 xva nva nin nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb VBN VBN nvt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -122,6 +133,12 @@ xbpd vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=
 xbks vbp VBC nbk AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tens of uA at wake-up
 xbkn nbk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the same pull-down three times stronger while BST is high, with its own release
+* lvt, because at ss, 85 C a standard release stopped vbp near 0.75 V with VBC at 0 V, above the
+* level of 0.55 V that xbcp needs, and VBC waited 200 ns for it
+xbkr vbp VBC nbkr AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbkb nbkr VBN nbkb VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbkbs nbkb BST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate VBC
 * the unit source drain sits at the drop across rbc
@@ -133,9 +150,25 @@ xbcd nbt VBC nbc VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20
 xrbc nbc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32
 * the testbench opens the loop at xrinc
 xrinc nbt ninc VSS sky130_fd_pr__res_high_po w=0.35 l=5
-xrbcisol ninc VBC VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrbcisol ninc nbci VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* Opened while BST is high and VBC lies below about 0.6 V, so the 10 uA of xbcp lifts nbt at
+* once and xbch charges the line, instead of VBC following nbt through rbcisol on its 250 ns
+* time constant. The buffer closes the loop above that level.
+* xbcis is narrow, because the channel charge of a 4 um switch on the BST edge moved VBC by
+* 0.5 mV and the coarse source by 0.5 %. At 0.42 um its on-resistance in RUN took 7 degrees
+* from the VBC loop at ss, -40 C.
+xbcis nbci BST VBC AVDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbcir nbci nbcg VBC AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* level detector on VBC, a weak pull-up that draws current only while BST is high
+xbcgp nbcg VSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbcgn nbcg VBC nbcgs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbcgs nbcgs BST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wake-up charge of the VBC line
 xbch AVDD ninc VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Clamps nbt one lvt threshold above VBC and so mirrors the current of xbcp that xbcd does not
+* yet take into xbch at ten times. The charge then stops as VBC reaches its level, where nbt
+* ran to AVDD before and VBC rose 160 mV past its level at ff. In RUN nbt sits at VBC, so it is off.
+xbcl nbt nbt VBC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbc buffer, as on VBN
 * 4 lsb units, 8 uA tail
@@ -210,6 +243,9 @@ xwm nwu ngp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696
 xrw nwu VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 * wide lvt, conducts with 1.5 V on its gate at ss, -40 C
 xaw nz nwu nzr VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* holds the integrator at the diode for the whole of BIAS, because xaw lets go while the pass
+* stage still ramps, and the integrator then wound up and VSWH came down from 12 mV above its level
+xawb nz BST nzr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the degeneration keeps the stage transconductance within a factor of three from the
 * bleed current to the full switching load
 xcs ngp no1 ncs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
