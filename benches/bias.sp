@@ -1,7 +1,6 @@
 * bias_gen and cal_ref, operating point, range steps and power-down
 
-* BIAS length in clocks
-.param bias_clocks=45
+.include $ROOT/build/sequence/timing.spice
 
 vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -11,8 +10,12 @@ vrs refsup 0 {vdd}
 iref refsup iref 20u
 
 * range pins, stepped by alter
-vr0 range0 0 {dvdd}
-vr1 range1 0 {dvdd}
+* RSEL leaves reset at RANGE 0 and takes the pins on the third clock edge after the logic's reset
+* releases, so the lines start towards the lowest full scale for up to four clocks after PD falls
+vr0 range0p 0 {dvdd}
+vr1 range1p 0 {dvdd}
+vrz0 range0 range0p pwl(0 0 {trel} 0 {trel+100p} {-dvdd} {trel+4*tclk} {-dvdd} {trel+4*tclk+100p} 0)
+vrz1 range1 range1p pwl(0 0 {trel} 0 {trel+100p} {-dvdd} {trel+4*tclk} {-dvdd} {trel+4*tclk+100p} 0)
 
 * power-down from tpd to trel, then the BIAS state of the sequencer
 * BIAS ends after the 3 clocks of the synchroniser and bias_clocks clocks, and the preset holds

@@ -20,8 +20,11 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vrefsup refsup 0 {vdd}
 iref refsup iref 20u
-vrange0 range0 0 {dvdd*(range - 2*floor(range/2))}
-vrange1 range1 0 {dvdd*floor(range/2)}
+* RSEL leaves reset at RANGE 0 and takes the range four clocks after EN at the latest
+vrange0 range0p 0 {dvdd*(range - 2*floor(range/2))}
+vrange1 range1p 0 {dvdd*floor(range/2)}
+vrz0 range0 range0p pwl(0 {-dvdd*(range - 2*floor(range/2))} {5n+4*tck} {-dvdd*(range - 2*floor(range/2))} {5n+4*tck+tr} 0)
+vrz1 range1 range1p pwl(0 {-dvdd*floor(range/2)} {5n+4*tck} {-dvdd*floor(range/2)} {5n+4*tck+tr} 0)
 
 * system pins
 ven eni 0 pwl(0 0 5n 0 {5n+tr} {dvdd})

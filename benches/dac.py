@@ -214,7 +214,9 @@ def measure(time, vectors, codes, hold_clocks, steps, random_start, final_start,
         raise SystemExit("dac: READY never rose")
     ready_time = time[ready_index[0]]
     ready_edge = FIRST_EDGE + (hold_clocks - READY_MARGIN_CLOCKS) * PERIOD
-    if not ready_edge < ready_time < ready_edge + PERIOD:
+    # power_ctl releases the logic's reset asynchronously to CLK, and at ss, 85 C and 1.62 V the release
+    # misses the first clock edge after EN, so READY may also rise one clock late
+    if not ready_edge < ready_time < ready_edge + 2 * PERIOD:
         raise SystemExit(f"dac: READY rose {(ready_time - EN_RISE) * 1e6:.4g} us after EN, and the logic's constants "
                          f"give the edge at {(ready_edge - EN_RISE) * 1e6:.4g} us")
     final_ends = np.array([falling_edge(final_start + index + 2) - 0.2e-9 for index in range(FINAL_LEVEL_CLOCKS)])

@@ -77,11 +77,11 @@ IREF                     20 uA                from a source outside the macro, e
 tile input               0.5 pF per side      the load of every testbench
 =======================  ===================  ======================================================
 
-The sign-off corners are tt_27C_1v80, ss_n40C_1v62 (slow devices, high resistors and capacitors) and
-ff_85C_1v98 (fast devices, low resistors and capacitors). Six further crossings of these ranges were run once
-on the short testbenches, and the document Crossings of the specification's ranges records them. At the hot
-crossings the first cells are calibrated before the bias lines have settled (cal_error up to 0.93 LSB), and
-the whole converter at ff_85C_1v62 wakes in 2.81 us.
+The sign-off corners are tt_27C_1v80, ss_n40C_1v62 (slow devices, high resistors and capacitors),
+ff_85C_1v98 (fast devices, low resistors and capacitors) and ss_85C_1v62 (slow devices when hot at the low
+supply, with high resistors and capacitors), which holds the calibration, settling and stability rows. Five
+further crossings of these ranges were run once on the short testbenches, and every row is met there
+(document on crossings of the specification's ranges).
 
 Calibration sequence
 --------------------
@@ -91,16 +91,18 @@ State     Length                              Action
 ========  ==================================  =================================================================
 OFF       while EN is low                     bias gates, IREF, hold nodes and driver inputs clamped; the
                                               logic's rail is off and its reset held
-BIAS      60 clocks                           clamps released, hold nodes preset to VPRE, the reference
-                                              mirror preset from a replica, bias lines and rails settle
-WAKE      16 slots of 12 clocks (13, 14, 14   cells 0 to 15 calibrated in turn, SMP high from clock 1 to the
+BIAS      47 clocks                           clamps released, hold nodes preset to VPRE, the reference
+                                              mirror preset from a replica, BST high, bias lines and rails
+                                              settle
+WAKE      16 slots of 8 clocks (9, 9, 10      cells 0 to 15 calibrated in turn, SMP high from clock 1 to the
           at RANGE 2, 1, 0)                   slot's last clock but one; PRE stays high through the first
                                               clock, until the drivers have put cell 0 on the CAL bus
 RUN       slots of 25 clocks                  READY high, the rotation continues, SMP high from clock 1 to 22
 ========  ==================================  =================================================================
 
-EN passes through three clocks of synchronisation, so READY rises 255 clocks (2.55 us) after EN at RANGE 3
-and 287 clocks (2.87 us) at RANGE 0. A cell holds its trim for 15 slots (3.75 us) between refreshes. Any low
+EN passes through three clocks of synchronisation, so READY rises 178 clocks (1.78 us) after EN at RANGE 3
+and 210 clocks (2.10 us) at RANGE 0, and one clock later where the logic's reset is released after the first
+clock edge that follows EN (ss_85C_1v62). A cell holds its trim for 15 slots (3.75 us) between refreshes. Any low
 level on EN resets the logic at once and clears READY, so the whole wake-up reruns; the whole converter woke
 again 1.70 us after such a 50 ns pulse with CLK stopped (`make review-r4`, ss_n40C_1v62, schematic with
 msb_array extracted, no mismatch).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design work, and the findings below were fixed in the
 plan. A second set of cases (C1 to C5) came from a later reading of the plan and the specification; each was
-taken as far as the first cut allows, and a third set (R10 to R17) came from the review of the first cut.
+taken as far as the first cut allows, a third set (R10 to R17) came from the review of the first cut, and R18 to
+R24 from the review of the converter signed off at three corners.
 Every entry names the test or run that covers it and its status. Figures quoted here come from the
 simulations named in the last column, on the schematic except where the extracted msb_array is named.
 
@@ -233,6 +234,87 @@ Findings of the review of the first cut
      - fixed; the delayed netlist shows no READY pulse, where the earlier logic pulsed READY for 0.15 and
        0.04 ns at two of the eight seeds. The run of the routed netlist with its SDF (R7) checks SMP and
        unknown outputs, not READY
+
+Findings of the review of the signed-off converter
+--------------------------------------------------
+
+The converter signed off at three corners was reviewed again over the whole operating range. R19, R20, R21 and
+R23 are open, with no change made for them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R18
+     - When hot at 1.62 V the bias lines, rails and reference came up about 1.1 us after PD fell, against 600 ns
+       of BIAS, so cal_error read 0.76 to 0.93 LSB at ss_85C_1v62 and ff_85C_1v62. The sign-off corners did
+       not show it.
+     - high
+     - bias_gen has a start-up boost enabled by the logic's BST output, which is high only in BIAS: the VBC
+       isolation resistor opened while VBC lies low, a slew tail on the VBN buffer, a stronger vbp pull-down
+       with its own release, and the VSWH integrator held at its diode (design note on the fast start of the
+       bias lines). BIAS is 45 clocks. ss_85C_1v62 is a fourth sign-off corner.
+     - cal_error, settle and the stability rows at ss_85C_1v62 in CI; the bias bench prints the time at which
+       the reference, a coarse source and both rails enter their bands and fails after the end of BIAS;
+       `make crossings` at the five other crossings.
+     - fixed; at ss_85C_1v62 the reference enters its 0.3 % band 442 ns after PD falls and VSWH its 10 mV band
+       at 473 ns, against 480 ns of BIAS and 956 and 1084 ns before. cal_error there reads CAL_SS85 (CI, eight
+       samples, extracted msb_array). Every crossing row is met (document on crossings of the specification's
+       ranges)
+   * - R19
+     - The agreement row predicts the MSB INL with every line exactly at the CAL reference, so the model's
+       injection, droop and noise terms are never compared with the transistors.
+     - high
+     - The prediction is to use the model's own terms for the sample and netlist of the run.
+     - a dac run at tt with the model's injection scaled by five must fail model_agreement, outside CI.
+     - open
+   * - R20
+     - At ff the calibrated error moves with the trim (0.129 LSB at the bottom of the range, -0.017 LSB at the
+       top), because X in calibration follows the hold node.
+     - medium
+     - X is to stay within 0.05 V between calibration and operation over the trim range.
+     - cell bench at both trim ends and mid at every sign-off corner, printing vx_cal - vx_run.
+     - open
+   * - R21
+     - The logic's setup slack is taken against a 1.60 V Liberty, but the logic runs behind the header, whose
+       drop is not timed, and the slow devices are never timed hot.
+     - medium
+     - The logic is to be timed at the rail it gets.
+     - a transient of the kit-cell logic behind the header at ss_n40C_1v62 across a slot boundary.
+     - open
+   * - R22
+     - The RANGE pins drove bias_gen directly while READY fell three clocks later, so a RANGE change in RUN
+       moved the full scale by up to 25 LSB with READY high, and a RANGE pulse shorter than a clock disturbed
+       VBN without a restart.
+     - low
+     - bias_gen takes its range from the logic's registered RSEL outputs, which change on the edge on which
+       READY falls.
+     - `make review-r22`: the whole converter with RANGE 3 to 2 in RUN and with a 5 ns RANGE pulse, tt, no
+       mismatch, outside CI (design note on a RANGE change in RUN).
+     - fixed; READY falls 0.41 ns before the output leaves its band after the step and 2.76 ns before it
+       after the pulse (runs r22-range_step and r22-range_pulse, schematic with msb_array extracted)
+   * - R23
+     - With CLK stopped and EN high, READY stays high while no cell is refreshed, and the cells pass 0.1 LSB
+       after about 60 us at ff, 85 C.
+     - low
+     - The datasheet is to state what a stopped clock does, or a clock-loss detector is to drop READY.
+     - driver bench with CLK stopped for 5 us; cell bench with a 60 us hold at ff_85C_1v98.
+     - open
+   * - R24
+     - A dac run cost 13.7 to 15.2 CPU-minutes against 8, and CI 156 CPU-minutes against 120, because the run
+       held code 255 for 335 of its 441 clocks and READY came 2.55 us after EN.
+     - medium
+     - READY comes 1.76 us after EN. The dac bench holds code 255 until 2 clocks after READY, runs one clock
+       for each MSB step, 8 random codes and 6 final clocks (design note on the whole-converter bench run
+       time).
+     - CPU time of every bench from a clean-clone run in the README.
+     - R24_STATUS
 
 Records at the slow corner
 --------------------------

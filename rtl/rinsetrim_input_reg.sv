@@ -21,8 +21,8 @@ module rinsetrim_input_reg (
         if (!resetn) begin
             lsb               <= 4'd0;
             {wrap, last_cell} <= 5'd0;
-            range_first       <= 2'd3;
-            range_now         <= 2'd3;
+            range_first       <= 2'd0;
+            range_now         <= 2'd0;
         end else begin
             lsb               <= d[3:0];
             {wrap, last_cell} <= 5'(cal_cell_next) + 5'(d[7:4]);

@@ -10,7 +10,7 @@ package rinsetrim_pkg;
         RUN  = 2'b11
     } state_t;
 
-    localparam int BIAS_CLOCKS = 30;
+    localparam int BIAS_CLOCKS = 47;
     localparam int RUN_CLOCKS  = 25;
     localparam int RUN_SAMPLE_LAST = 22;
 

@@ -61,7 +61,9 @@ module rinsetrim_sequencer
             state      <= BIAS;
             count      <= '1;
             cal_cell   <= 4'd0;
-            range_used <= 2'd3;
+            // The lowest full scale until the pins are sampled, so bias_gen starts below the level
+            // of any RANGE. From RANGE 3 the output rose to 1.5 to 1.7 times full scale at RANGE 0.
+            range_used <= 2'd0;
             sample     <= 1'b0;
             pre        <= 1'b1;
             boost      <= 1'b1;

@@ -240,3 +240,10 @@ def test_ready_low_before_the_change_fails():
     vectors["ready"][(time > change - 5e-9) & (time < change)] = 0
     with pytest.raises(SystemExit, match="READY"):
         range_change.measure(time, vectors, change, 1.8)
+
+
+def test_ready_one_clock_late_is_accepted():
+    figures, _ = dac.measure(*synthetic_run(1.4e-6, ready_shift=dac.PERIOD), 1.8, 1.8)
+    assert figures["ready_us"] == pytest.approx((dac.FIRST_EDGE + (dac.schedule()[1] - dac.READY_MARGIN_CLOCKS + 1) * dac.PERIOD - dac.EN_RISE) * 1e6, abs=1e-3)
+    with pytest.raises(SystemExit, match="constants"):
+        dac.measure(*synthetic_run(1.4e-6, ready_shift=-dac.PERIOD), 1.8, 1.8)

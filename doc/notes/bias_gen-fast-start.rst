@@ -4,7 +4,8 @@ Fast start of the bias lines
 The sequencer raises BST a few ns after PD falls and lowers it at the end of BIAS, and bias_gen uses it to
 speed up the start of its lines. Every boost is off while BST is low, which is its state in power-down and
 in RUN, so the operating point, the loop gains and the power-down current are those of the lines without it.
-BIAS is 45 clocks long (``bias_clocks`` in the bias testbench), so it ends 480 ns after PD falls.
+BIAS is 47 clocks long (BIAS_CLOCKS of the logic's package, which the bias testbench includes), so it ends
+500 ns after PD falls.
 
 ====  =========  ==================================================================================
 Pin   Level      Function
@@ -65,10 +66,36 @@ xvtb on the VBN buffer and the stronger vbp pull-down xbkb), with these changes:
 Every new path is switched by BST or carries no current in RUN, and no bias current is added. The bias AVDD
 current and the power-down current of the testbench are those before the change (table below).
 
+Range at the start
+------------------
+
+bias_gen takes its range from the logic's registered RSEL outputs, which leave reset before the RANGE pins
+have passed the logic's two input stages. With RSEL reset to RANGE 3 the whole converter at RANGE 0 started
+towards the full scale of RANGE 3, and its output rose to 1.54 times its final full scale at tt and 1.69 at
+ff_85C_1v98 (dac testbench, no mismatch). RSEL now resets to RANGE 0, so every range starts below its level,
+and the bias and cal testbenches hold their range inputs at RANGE 0 for four clocks after PD falls, as the
+logic does at the latest. At RANGE 3 that start costs up to 6 ns, and the 45-clock BIAS left 1 ns at
+ss_85C_1v62, so BIAS was lengthened to 47 clocks.
+
+Bias testbench at the sign-off corners with the range held at RANGE 0 for four clocks and a 47-clock BIAS
+(``signoff sim signoff/rinsetrim.toml bias --corner NAME``, runs build/chk/bias_NAME, schematic). Times
+are after PD falls, against 500 ns of BIAS.
+
+=====================  ===============  ===============  ===============  ===============
+Corner                 reference (ns)   coarse (ns)      VSWH (ns)        VSWL (ns)
+=====================  ===============  ===============  ===============  ===============
+tt_27C_1v80            275              261              287              285
+ss_n40C_1v62           359              334              317              416
+ff_85C_1v98            361              343              317              376
+ss_85C_1v62            448              432              480              475
+=====================  ===============  ===============  ===============  ===============
+
+The crossings with these lengths are in the document on crossings of the specification's ranges.
+
 Results
 -------
 
-Bias testbench, schematic, 45-clock BIAS, runs ``signoff sim ... bias --corner NAME --schematic`` in
+Bias testbench, schematic, 45-clock BIAS and the range pins static, runs ``signoff sim ... bias --corner NAME --schematic`` in
 build/d/f3/NAME. tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 run from signoff/rinsetrim.toml and the others
 from flow/crossings.toml (ss_85C_1v62 is not yet a corner of signoff/rinsetrim.toml in this tree). Times
 are after PD falls, the last entry into the band (reference and coarse 0.3 %, rails 10 mV), and BIAS ends

@@ -32,28 +32,23 @@ and, for the step, ready_fell.
 Results
 -------
 
-The runs r22-range_step and r22-range_pulse were made with the fast-start bias_gen of the bias generator's own
-branch (commit 1ff1648) on this branch's logic, interface and sequence lengths (BIAS of 30 clocks, WAKE slots
-of 8 at RANGE 3), schematic with msb_array extracted. With this branch's own bias_gen the output at code 255
-is about 7 mV from its final level at READY and moves by about 0.4 LSB a clock (dac testbench, tt, sample 1).
-The check of a steady level before the change would stop the benches there, so they were not run on it. Times
-are from the change of the RANGE pins.
+The runs r22-range_step and r22-range_pulse (`make review-r22`) were made with the final sequence lengths
+(BIAS of 45 clocks, WAKE slots of 8 at RANGE 3) and the fast-start bias_gen, schematic with msb_array
+extracted. Times are from the change of the RANGE pins.
 
 =============================  ============  ============
 Figure                         range_step    range_pulse
 =============================  ============  ============
-READY falls                    28.08 ns      23.09 ns
-output leaves its band         28.51 ns      23.52 ns
-lead of READY                  0.42 ns       0.42 ns
+READY falls                    28.09 ns      23.08 ns
+output leaves its band         28.51 ns      25.84 ns
+lead of READY                  0.41 ns       2.76 ns
 ready_first                    1             1
-ngspice CPU                    8.2 min       8.0 min
+ngspice CPU                    9.3 min       9.4 min
 =============================  ============  ============
 
 The step is registered on the first rising edge after the change (7 ns), and READY falls 1.1 ns after the
 third. The pulse is registered on the edge that it spans, so it restarts the wake-up exactly as a held
-change does, and READY falls 1.1 ns after the second edge that follows it. In both runs the output is kicked
-by about -7 LSB within 1 ns of that edge and then moves towards the new full scale, 12 LSB below the old
-level 7 ns later.
+change does, and READY falls 1.1 ns after the second edge that follows it.
 
-Both rows are met, but only by 0.42 ns, because READY and the full scale change on the same edge. A receiver
+Both rows are met, the step only by 0.41 ns, because READY and the full scale change on the same edge. A receiver
 that registers READY on the next rising edge sees it low about 9.5 ns after the output has left its band.

@@ -1,7 +1,7 @@
 Sequencer wake-up length
 ========================
 
-BIAS lasts 30 clocks and the WAKE slots are as short as the calibration loop allows at each RANGE. The
+BIAS lasts 47 clocks and the WAKE slots are as short as the calibration loop allows at each RANGE. The
 lengths are set once, in the logic's package, and every testbench takes them from there: the logic
 testbenches read the package, the Python benches call ``rinsetrim.sequence``, and the decks include the
 parameters that ``make all`` writes to build/sequence/timing.spice.
@@ -9,13 +9,15 @@ parameters that ``make all`` writes to build/sequence/timing.spice.
 =====  ==========  ================  ==========  ============
 RANGE  WAKE slot   sample window     READY       READY after EN
 =====  ==========  ================  ==========  ============
-3      8 clocks    clocks 1 to 6     clock 161   1.61 us
-2      9 clocks    clocks 1 to 7     clock 177   1.77 us
-1      9 clocks    clocks 1 to 7     clock 177   1.77 us
-0      10 clocks   clocks 1 to 8     clock 193   1.93 us
+3      8 clocks    clocks 1 to 6     clock 178   1.78 us
+2      9 clocks    clocks 1 to 7     clock 194   1.94 us
+1      9 clocks    clocks 1 to 7     clock 194   1.94 us
+0      10 clocks   clocks 1 to 8     clock 210   2.10 us
 =====  ==========  ================  ==========  ============
 
-READY is counted from EN as 3 synchroniser clocks, BIAS and 16 WAKE slots. RUN slots stay at 25 clocks with
+READY is counted from EN as 3 synchroniser clocks, BIAS and 16 WAKE slots. The BIAS length comes from the
+start-up of the bias lines (design note on the fast start of the bias lines): the slot lengths below were
+chosen with a BIAS of 30 clocks, and BIAS then grew to 45 and 47 clocks. RUN slots stay at 25 clocks with
 SMP high from clock 1 to 22.
 
 Outputs for bias_gen
@@ -28,8 +30,10 @@ Output      Reset value  Behaviour
 ==========  ===========  ==========================================================================
 boost       1            high through BIAS, low from the edge that leaves BIAS, high again when a
                          RANGE change restarts BIAS (BST of bias_gen)
-rsel[1:0]   3            the range the sequencer works at, which changes on the edge on which READY
-                         falls (RSEL0 and RSEL1 of rinsetrim_core, RANGE0 and RANGE1 of bias_gen)
+rsel[1:0]   0            the range the sequencer works at, which changes on the edge on which READY
+                         falls (RSEL0 and RSEL1 of rinsetrim_core, RANGE0 and RANGE1 of bias_gen); it
+                         resets to the lowest full scale, so bias_gen starts below the level of any
+                         RANGE until the pins have passed the input stages
 ==========  ===========  ==========================================================================
 
 The RANGE pins now reach only the logic. The block testbenches (cell, loop, driver and the model's block

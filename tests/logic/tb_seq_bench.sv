@@ -50,9 +50,9 @@ module tb_seq_bench;
     int         slot_clock = 0;
     int         active_cell = 0;
     logic [7:0] code = 8'd0;
-    logic [1:0] range_in = 2'd3;
-    logic [1:0] range_seen = 2'd3;
-    logic [1:0] range_applied = 2'd3;
+    logic [1:0] range_in = 2'd0;
+    logic [1:0] range_seen = 2'd0;
+    logic [1:0] range_applied = 2'd0;
 
     function automatic int wake_length(input logic [1:0] range);
         return int'(rinsetrim_pkg::wake_clocks(range));
@@ -73,9 +73,9 @@ module tb_seq_bench;
         slot_clock     = 0;
         active_cell    = 0;
         code           = 8'd0;
-        range_in       = 2'd3;
-        range_seen     = 2'd3;
-        range_applied  = 2'd3;
+        range_in       = 2'd0;
+        range_seen     = 2'd0;
+        range_applied  = 2'd0;
     endtask
 
     task automatic model_clock(input logic [7:0] code_in, input logic [1:0] range_pin);

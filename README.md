@@ -146,11 +146,11 @@ The output changes after the falling edge of CLK that follows the registering ed
 | State | Length | Action |
 |---|---|---|
 | OFF | while EN is low | bias gates, IREF, hold nodes and driver rails clamped; the logic's rail is off |
-| BIAS | 30 clocks | clamps released, hold nodes preset to VPRE, BST high for bias_gen's start-up boost, bias lines and rails settle |
+| BIAS | 47 clocks | clamps released, hold nodes preset to VPRE, BST high for bias_gen's start-up boost, bias lines and rails settle |
 | WAKE | 16 slots of 8 clocks (9, 9, 10 at RANGE 2, 1, 0) | cells 0 to 15 calibrated in turn, SMP high from clock 1 to the slot's last clock but one; PRE stays high through the first clock, until the drivers have put cell 0 on the CAL bus |
 | RUN | slots of 25 clocks | READY high, the rotation continues, SMP high from clock 1 to 22 |
 
-EN is synchronised in 3 clocks, so READY rises 161 clocks after EN at RANGE 3, 177 at RANGE 2 and 1, and 193 at RANGE 0. PRE, READY, BST and RSEL are flip-flop outputs, so none of them can pulse when the state changes. BST falls on the edge that leaves BIAS and rises again when a RANGE change restarts it, and RSEL, the range that bias_gen works at, changes on the edge on which READY falls. The lengths are set in the logic's package, and `make all` writes them to build/sequence/timing.spice for the testbenches.
+EN is synchronised in 3 clocks, so READY rises 178 clocks after EN at RANGE 3, 194 at RANGE 2 and 1, and 210 at RANGE 0. PRE, READY, BST and RSEL are flip-flop outputs, so none of them can pulse when the state changes. BST falls on the edge that leaves BIAS and rises again when a RANGE change restarts it, and RSEL, the range that bias_gen works at, changes on the edge on which READY falls. The lengths are set in the logic's package, and `make all` writes them to build/sequence/timing.spice for the testbenches.
 
 ## Repository
 
