@@ -266,27 +266,35 @@ segment.
 With the fast start of the bias lines
 -------------------------------------
 
-bias_gen now has a start-up boost that the logic enables through BST during a BIAS of 45 clocks, which ends
-480 ns after PD falls (design note on the fast start of the bias lines), and ss_85C_1v62 has become a sign-off
-corner. The five remaining crossings were run again with ``make crossings`` (the command above, cal with two
-samples), on the schematic with msb_array extracted. Start-up is the last entry after PD falls into the band of
-0.3 % for the CAL reference and the coarse source and of 10 mV for the rails (bias bench).
+bias_gen now has a start-up boost that the logic enables through BST during a BIAS of 47 clocks, which ends
+500 ns after PD falls (design note on the fast start of the bias lines), and ss_85C_1v62 has become a sign-off
+corner. The five remaining crossings were run again with the commands of ``make crossings`` (cal with two
+samples), on the schematic with msb_array extracted, with the range inputs of the bias and cal testbenches
+held at RANGE 0 for the first four clocks as the logic's RSEL outputs are. Start-up is the last entry after
+PD falls into the band of 0.3 % for the CAL reference and the coarse source and of 10 mV for the rails (bias
+testbench). cell and loop were run with a 45-clock BIAS, which they do not use.
 
 =====================  ===========================  ===============  ==============  =========  ==========
 Corner                 Start-up, reference, coarse  cal_error        Reference       settle     droop
                        source, VSWH, VSWL (ns)      (two samples)    drift in WAKE
 =====================  ===========================  ===============  ==============  =========  ==========
-ff_85C_1v62            456, 440, 428, 435           0.093, 0.105     0.032, 0.035    5.41 ns    0.0055
-tt_n40C_1v80           288, 313, 200, 302           0.022, 0.036     0.014, 0.014    5.32 ns    0.0020
-tt_85C_1v80            364, 348, 362, 384           0.086, 0.099     0.026, 0.028    5.42 ns    0.0041
-ss_n40C_1v62_rc_low    387, 380, 384, 328           0.019, 0.021     0.010, 0.009    5.42 ns    0.0010
-ff_85C_1v98_rc_high    238, 208, 247, 314           0.166, 0.198     0.025, 0.027    5.83 ns    0.0087
+ff_85C_1v62            464, 447, 436, 442           0.094, 0.108     0.029, 0.034    5.41 ns    0.0055
+tt_n40C_1v80           294, 318, 206, 307           0.035, 0.046     0.014, 0.015    5.32 ns    0.0020
+tt_85C_1v80            372, 355, 369, 391           0.096, 0.104     0.027, 0.029    5.42 ns    0.0041
+ss_n40C_1v62_rc_low    392, 385, 389, 333           0.029, 0.030     0.014, 0.014    5.42 ns    0.0010
+ff_85C_1v98_rc_high    244, 214, 253, 318           0.180, 0.207     0.026, 0.027    5.83 ns    0.0087
 =====================  ===========================  ===============  ==============  =========  ==========
 
 cal_error, the reference drift and droop are in LSB. The phase margins are 78.6 to 91.7 deg for the
 calibration loop and at least 63.0 deg for the four buffer and regulator loops (VBC at ss_n40C_1v62_rc_low),
-so every row is met at every crossing. The reference in each WAKE slot now lies within 0.035 LSB of its
+so every row is met at every crossing. The reference in each WAKE slot now lies within 0.034 LSB of its
 reading in the last slot, against up to 7.2 LSB before.
 
 The whole converter was run once at ff_85C_1v62 without mismatch
-(``signoff sim flow/crossings.toml dac --corner ff_85C_1v62 --samples 0``): DAC_FF62.
+(``signoff sim flow/crossings.toml dac --corner ff_85C_1v62 --samples 0``): wake-up 1.23 us, READY 1.78 us,
+MSB INL 0.069 LSB, the final full scale 0.73 LSB above 15 CAL references and the LSB segment (anchor_lsb),
+and a wake-up peak of 1.007 times the final full scale. At the new sign-off corner ss_85C_1v62, which holds
+no whole-converter row, the same run (``signoff sim signoff/rinsetrim.toml dac --corner ss_85C_1v62
+--samples 0``) gives wake-up 0.52 us, READY 1.79 us (the logic's reset is released after the first clock
+edge that follows EN there, so READY comes one clock late), MSB INL 0.069 LSB, anchor_lsb 0.85 LSB and a peak
+of 1.013.

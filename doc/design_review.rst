@@ -51,8 +51,11 @@ Findings of the plan review
      - high
      - EN reaches the logic as an asynchronous reset released through two stages, and clears READY.
      - logic testbench (tests/logic) with an EN glitch and EN low with CLK stopped.
-     - fixed; `make review-r4` at ss_n40C_1v62 (extracted msb_array, no mismatch): READY fell, and the output
-       woke again 1.70 us after EN rose
+     - fixed in the logic, open in the converter; `make review-r4` at ss_n40C_1v62 (extracted msb_array, no
+       mismatch): READY falls with EN and rises again 1.80 us after EN, but since the fast start of the bias
+       lines the output comes up only about 0.5 us after EN, the WAKE calibration leaves it about 19 LSB low,
+       and the refreshes in RUN bring it within 0.5 LSB of its final level 3.06 us after EN (1.70 us with the
+       60-clock BIAS before); listed in signoff/pending
    * - R5
      - The logic's leakage and a running clock broke the 2 uA power-down limit.
      - high
@@ -259,14 +262,16 @@ R23 are open, with no change made for them yet.
      - bias_gen has a start-up boost enabled by the logic's BST output, which is high only in BIAS: the VBC
        isolation resistor opened while VBC lies low, a slew tail on the VBN buffer, a stronger vbp pull-down
        with its own release, and the VSWH integrator held at its diode (design note on the fast start of the
-       bias lines). BIAS is 45 clocks. ss_85C_1v62 is a fourth sign-off corner.
+       bias lines). BIAS is 47 clocks. ss_85C_1v62 is a fourth sign-off corner.
      - cal_error, settle and the stability rows at ss_85C_1v62 in CI; the bias bench prints the time at which
        the reference, a coarse source and both rails enter their bands and fails after the end of BIAS;
        `make crossings` at the five other crossings.
-     - fixed; at ss_85C_1v62 the reference enters its 0.3 % band 442 ns after PD falls and VSWH its 10 mV band
-       at 473 ns, against 480 ns of BIAS and 956 and 1084 ns before. cal_error there reads CAL_SS85 (CI, eight
-       samples, extracted msb_array). Every crossing row is met (document on crossings of the specification's
-       ranges)
+     - fixed; at ss_85C_1v62 the reference enters its 0.3 % band 448 ns after PD falls and VSWH its 10 mV band
+       at 480 ns, against 500 ns of BIAS and 956 and 1084 ns before. cal_error there reads 0.095 to 0.142 LSB
+       (clean-clone sign-off run, eight samples, extracted msb_array). Every crossing row is met (document on
+       crossings of the specification's ranges). At RANGE 0 to 2 the output now overshoots during the wake-up,
+       and the wake-up after a short EN pulse with CLK stopped (R4) takes 3.06 us, both listed in
+       signoff/pending
    * - R19
      - The agreement row predicts the MSB INL with every line exactly at the CAL reference, so the model's
        injection, droop and noise terms are never compared with the transistors.

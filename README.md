@@ -74,16 +74,20 @@ The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run sign
 of signoff/pending are budgets and figures that no locked row judges. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
 function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
-one mismatch sample per run of the dac bench, with the logic running in Icarus. wakeup_us is the time from EN to
-the first clock after which every end-of-period sample at code 255 stays within 0.5 LSB of the final level,
-which is averaged over 25 clocks at code 255 after the MSB steps and the random codes (4.08 to 4.32 us after
-EN). The hold at code 255 runs to 3.06 us after EN, past the 3 us limit, and an output still outside the band
-at its end counts as woken only at the final clocks. The bench fails if the output still moves in those
-clocks, if the final full-scale current lies more than 1 LSB from 15 times the CAL bus current plus the LSB
-segment's current (anchor_lsb), or if fewer than 16 cells were sampled during WAKE. READY rises 2.55 us after
-EN. The step settling is taken within the period of the step, from the falling clock edge, with the cells at
-their preset currents, and a side still outside the band at the end of the period counts the whole period.
-power_mw is the AVDD and DVDD power of the transistors over 32 pseudo-random codes, plus the logic's power from
+one mismatch sample per run of the dac bench, with the logic running in Icarus. The bench holds code 255 from
+two clocks before EN until two clocks after the clock on which the logic's own constants put READY (178 clocks
+after EN at RANGE 3), then steps through the 15 MSB transitions one clock each, runs 8 pseudo-random codes and
+6 final clocks at code 255, whose mean is the final level. wakeup_us is the time from EN to the first clock
+after which every end-of-period sample of the hold stays within 0.5 LSB of that level, and an output still
+outside the band at the end of the hold reads 3.01 us, above the limit. The final level is taken about 0.3 us
+after READY, before the first RUN rotation has refreshed the cells. The bench fails if READY rises on any clock
+but that one or the next (the logic's reset is released after the first clock edge that follows EN at
+ss_85C_1v62), if the output still moves in the final clocks, if the final full-scale current lies more than
+1 LSB from 15 times the CAL bus current plus the LSB segment's current (anchor_lsb), if fewer than 16 cells were
+sampled during WAKE, or if the output rises above 1.1 times its final level during the wake-up. The step
+settling is taken within the period of the step, from the falling clock edge, with the cells at their preset
+currents, and a side still outside the band at the end of the period counts the whole period.
+power_mw is the AVDD and DVDD power of the transistors over the 8 pseudo-random codes, plus the logic's power from
 OpenSTA on the synthesised netlist.
 
 The model rows (inl, dnl, sfdr) are the 99.7th percentile of a fixed-seed Monte Carlo of 2000 converters
@@ -190,8 +194,9 @@ list.
 | `make` | compiles the logic for d_cosim and synthesises it, printing its flip-flop and cell counts, draws msb_array and extracts it |
 | `make sim` | runs the whole-converter bench at tt and writes doc/dac_tt.png |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | the short benches at the six crossing corners of flow/crossings.toml, outside CI (doc/crossings.rst) |
+| `make crossings` | the short benches at the five crossing corners of flow/crossings.toml, outside CI (doc/crossings.rst) |
 | `make review-r4` | the whole converter with EN low for 50 ns and CLK stopped, at ss_n40C_1v62, outside CI |
+| `make review-r22` | the whole converter with RANGE stepped from 3 to 2 in RUN and with a 5 ns RANGE pulse, at tt, outside CI |
 | `make ranges` | the whole converter at RANGE 0, 1 and 2 at tt, outside CI, for the datasheet |
 | `make datasheet-plots` | the datasheet's plots of the model, the settling step and the wake-up |
 | `make datasheet-tables` | the datasheet's tables, from the last `signoff run` and `make ranges` |
