@@ -376,9 +376,9 @@ print vbn_loop_pm_deg vbn_loop_ugf_mhz vbn_loop_dc_db vbn_loop_gm_db vbc_loop_pm
 print vswh_loop_pm_deg vswh_loop_ugf_mhz vswh_loop_dc_db vswh_loop_gm_db vswh_bleed_pm_deg vswh_bleed_ugf_mhz vswh_bleed_dc_db vswh_bleed_gm_db vswh_load_pm_deg vswh_load_ugf_mhz vswh_load_dc_db vswh_load_gm_db
 print vswl_loop_pm_deg vswl_loop_ugf_mhz vswl_loop_dc_db vswl_loop_gm_db vswl_bleed_pm_deg vswl_bleed_ugf_mhz vswl_bleed_dc_db vswl_bleed_gm_db vswl_load_pm_deg vswl_load_ugf_mhz vswl_load_dc_db vswl_load_gm_db
 
-* a start-up that ends after BIAS voids the run
-if $lates > 0
-  echo Error: a bias quantity enters its band after the end of BIAS
-end
+* Quantities that enter their bands after the end of BIAS, held at zero by the row bias_startup. A
+* count rather than a voided run, so the loop margins of the same run stay judged when a rail is broken.
+let startup_late = $lates
+print startup_late
 .endc
 .end

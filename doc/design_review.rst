@@ -264,7 +264,8 @@ R23 are open, with no change made for them yet.
        with its own release, and the VSWH integrator held at its diode (design note on the fast start of the
        bias lines). BIAS is 47 clocks. ss_85C_1v62 is a fourth sign-off corner.
      - cal_error, settle and the stability rows at ss_85C_1v62 in CI; the bias bench prints the time at which
-       the reference, a coarse source and both rails enter their bands and fails after the end of BIAS;
+       the reference, a coarse source and both rails enter their bands, and the row bias_startup holds the number
+       that enter after the end of BIAS at zero at every sign-off corner;
        `make crossings` at the five other crossings.
      - fixed; at ss_85C_1v62 the reference enters its 0.3 % band 448 ns after PD falls and VSWH its 10 mV band
        at 480 ns, against 500 ns of BIAS and 956 and 1084 ns before. cal_error there reads 0.095 to 0.142 LSB

@@ -273,3 +273,12 @@ so 42 clocks would fail. The dac testbench (wake_peak_ratio, pd_current) and the
 run after the change, so the output peak at RANGE 0 to 3 is known only through the reference and VBC
 peaks above, in particular the 123 mV VBC peak at ff_85C_1v98, RANGE 0. The VBN and reference peaks at
 the cold corners remain, as with the unchanged bias_gen.
+
+Start-up row
+------------
+
+The bias testbench prints startup_late, the number of the four quantities that enter their bands after the
+end of BIAS, and the project's row bias_startup in signoff/rinsetrim.toml holds it at zero at every sign-off
+corner. An earlier form of the testbench voided its run on a late start, which also took away the loop
+margins of that run, so the planted fault that swaps the inputs of the VSWH regulator gave no figure instead
+of a failing vswh_regulator_stability row.
