@@ -104,15 +104,19 @@ EN passes through three clocks of synchronisation, so READY rises 178 clocks (1.
 and 210 clocks (2.10 us) at RANGE 0, and one clock later where the logic's reset is released after the first
 clock edge that follows EN (ss_85C_1v62). A cell holds its trim for 15 slots (3.75 us) between refreshes. Any low
 level on EN resets the logic at once and clears READY, so the whole wake-up reruns; the whole converter woke
-again 1.70 us after such a 50 ns pulse with CLK stopped (`make review-r4`, ss_n40C_1v62, schematic with
-msb_array extracted, no mismatch).
+again only 3.06 us after such a 50 ns pulse with CLK stopped, above the 3 us of the specification, with
+READY rising again 1.80 us after EN (`make review-r4`, ss_n40C_1v62, schematic with msb_array extracted, no
+mismatch); this is an open item.
 
-The output at full scale settles within half an LSB of its final level before READY rises, because the
-cells leave BIAS at their preset currents, which lie within a few LSB of the calibrated level. A tile may
-start on READY. The refreshes in RUN keep the cells at their WAKE level while the code switches at full rate:
+The output at full scale settles within half an LSB of its final level before READY rises at tt (0.99 and
+1.05 us in the sign-off run), because the cells leave BIAS at their preset currents, which lie within a few
+LSB of the calibrated level. During BIAS the output can rise above its final full scale, to 1.07 times at tt
+and up to 1.19 times at ss_n40C_1v62 and 1.56 at RANGE 0, which is an open item, so a tile must ignore the
+output until READY. The refreshes in RUN keep the cells at their WAKE level while the code switches at full rate:
 over a RUN rotation on pseudo-random codes the largest change of a cell is 0.0105 LSB and the sum over 15
 cells 0.046 LSB at most (`make review-c3c4`, three corners, two samples each, msb_array extracted; see the
-document Calibration in RUN).
+document Calibration in RUN). That run was made with the 60-clock BIAS and 12-clock WAKE slots and has not been
+repeated with the present lengths.
 
 Power modes
 -----------

@@ -316,11 +316,12 @@ R23 are open, with no change made for them yet.
      - A dac run cost 13.7 to 15.2 CPU-minutes against 8, and CI 156 CPU-minutes against 120, because the run
        held code 255 for 335 of its 441 clocks and READY came 2.55 us after EN.
      - medium
-     - READY comes 1.76 us after EN. The dac bench holds code 255 until 2 clocks after READY, runs one clock
+     - READY comes 1.78 us after EN. The dac bench holds code 255 until 2 clocks after READY, runs one clock
        for each MSB step, 8 random codes and 6 final clocks (design note on the whole-converter bench run
        time).
      - CPU time of every bench from a clean-clone run in the README.
-     - R24_STATUS
+     - open; one dac run takes 8.8 to 9.7 CPU-minutes and the whole of .ci/run 166 CPU-minutes and 29.9
+       minutes on 8 cores (clean-clone run of 7476911), against 8, 120 and 25, listed in signoff/pending
 
 Records at the slow corner
 --------------------------

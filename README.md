@@ -32,46 +32,50 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 | Row | Figure | Limit | At tt | Worst over corners and samples | Status |
 |---|---|---|---|---|---|
-| cal_error | cal.error_lsb | at most 0.25 LSB | 0.055 LSB (mean of 8 samples, extracted) | 0.140 LSB at ff_85C_1v98 (extracted) | met |
-| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0065 LSB at ff_85C_1v98 | met |
-| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 82.8 deg | 81.0 deg at ss_n40C_1v62 | met |
-| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 71.3 deg | 66.0 deg at ss_n40C_1v62 | met |
-| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 71.1 deg | 70.7 deg at ss_n40C_1v62 | met |
+| cal_error | cal.error_lsb | at most 0.25 LSB | 0.039 to 0.066 LSB (8 samples, extracted) | 0.153 LSB at ff_85C_1v98, 0.142 LSB at ss_85C_1v62 (extracted) | met |
+| droop | cell.droop_lsb | at most 0.1 LSB at ff, 85 C | | 0.0068 LSB at ff_85C_1v98 | met |
+| cal_loop_stability | loop.phase_margin_deg | at least 60 deg | 82.9 deg | 81.0 deg at ss_n40C_1v62 | met |
+| vbn_buffer_stability | bias.vbn_loop_pm_deg | at least 60 deg | 70.5 deg | 64.9 deg at ss_n40C_1v62 | met |
+| vbc_buffer_stability | bias.vbc_loop_pm_deg | at least 60 deg | 68.7 deg | 67.9 deg at ss_n40C_1v62 | met |
 | vswh_regulator_stability | bias.vswh_loop_pm_deg | at least 60 deg | 68.6 deg | 64.5 deg at ff_85C_1v98 | met |
-| vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 72.4 deg | 67.8 deg at ss_n40C_1v62 | met |
-| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.135 LSB (worst of 2 samples, extracted) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.135 LSB | 0.166 LSB at ff_85C_1v98 (extracted) | met |
-| wakeup | dac.wakeup_us | at most 3 us | 0.64 us | 2.08 us at ff_85C_1v98 (extracted) | met |
-| settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 5.76 ns at ss_n40C_1v62 (extracted) | met |
-| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.192 uA at ff_85C_1v98 (extracted) | met |
-| power | dac.power_mw | at most 3.6 mW at tt | 1.85 mW (worst of 2 samples, extracted) | | met |
-| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.090 LSB (extracted against the model) | 0.094 LSB at ff_85C_1v98 | met |
-| inl | model.inl_lsb | at most 0.5 LSB | 0.162 LSB (model) | 0.195 LSB at ff_85C_1v98 (model) | met |
-| dnl | model.dnl_lsb | at most 0.35 LSB | 0.170 LSB (model) | 0.208 LSB at ss_n40C_1v62 (model) | met |
-| sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.2 dB at ff_85C_1v98 (model) | met |
-| sequencer_bench | seq_bench.failures | 0 | 0 over 5022 clocks (RTL in Icarus) | | met |
+| vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 72.2 deg | 67.5 deg at ss_n40C_1v62 | met |
+| bias_startup (the project's own) | bias.startup_late | 0 | 0 | 0 at every corner | met |
+| function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB (worst of 2 samples, extracted) | | met |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB | no value at ss_n40C_1v62 and ff_85C_1v98: the bench stops on its wake-up peak check | pending |
+| wakeup | dac.wakeup_us | at most 3 us | 0.99 and 1.05 us | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
+| settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 7.62 ns at ss_85C_1v62 (extracted) | met |
+| pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.215 uA at ff_85C_1v98 (extracted) | met |
+| power | dac.power_mw | at most 3.6 mW at tt | 1.86 mW (worst of 2 samples, extracted) | | met |
+| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.058 LSB (worst of 2 samples) | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
+| inl | model.inl_lsb | at most 0.5 LSB | 0.202 LSB (model) | 0.222 LSB at ss_n40C_1v62 (model) | met |
+| dnl | model.dnl_lsb | at most 0.35 LSB | 0.222 LSB (model) | 0.245 LSB at ss_n40C_1v62 (model) | met |
+| sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.3 dB at ss_n40C_1v62 (model) | met |
+| sequencer_bench | seq_bench.failures | 0 | 0 (RTL in Icarus) | | met |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | 0 (RTL and synthesised netlist) | | met |
 | sequencer_route | seq_flow.violations | 0 | 0 (routing, antenna and KLayout DRC) | | met |
-| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | | +0.020 ns at ss_n40C_1v60 with a 5 % derate (routed) | met |
-| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | | +0.120 ns at ff_n40C_1v95 with a 5 % derate (routed) | met |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | | -0.272 ns at ss_n40C_1v60 with a 5 % derate (routed) | pending |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | | +0.128 ns at ff_n40C_1v95 with a 5 % derate (routed) | met |
 | trim_share (msb_array's own) | trim.trim_share_pct | at most 50 % | 1.2 % (extracted) | 25.3 % at ff_85C_1v98 (extracted) | met |
 
-Figures that no locked row judges, from the same runs:
+Figures that no locked row judges, from the same runs unless named:
 
 | Figure | Bound | At tt | Worst | Status |
 |---|---|---|---|---|
-| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1, and the dac bench fails above it | 1.009 | 1.013 at ff_85C_1v98 | met |
-| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.36 LSB | -0.51 LSB at ss_n40C_1v62 | met |
+| dac.wake_peak_ratio, output peak during the wake-up over its final level | at most 1.1, and the dac bench fails above it | 1.055 and 1.067 | 1.195 at ss_n40C_1v62, 1.168 at ff_85C_1v98 | not met, pending |
+| dac.anchor_lsb, final full scale against 15 CAL bus currents and the LSB segment | within 1 LSB | -0.44 and -0.36 LSB | -0.56 LSB at ss_n40C_1v62 | met |
+| dac.ready_us, READY after EN at RANGE 3 | at most 1.8 us (aim 1.6 us) | 1.78 us | 1.79 us at ss_85C_1v62 (`signoff sim`, no mismatch) | met, aim missed |
 | dac.cells_sampled_in_wake | 16 | 16 | 16 at every corner | met |
-| model.noise_lsb, sampled noise at 3 sigma, an estimate from .noise | 0.035 LSB in the plan's budget | 0.036 to 0.039 LSB | 0.040 LSB at ss_n40C_1v62 | above the budget, within the rows |
-| bias.vswl_wake_ns and vswh_wake_ns, rails within 10 mV after PD falls | within the 600 ns of BIAS | 571 and 544 ns | 705 and 659 ns at ff_85C_1v98 | open |
-| wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 1.70 us, READY fell | met |
-| calibration in RUN on pseudo-random codes (`make review-c3c4`, 2 samples at each corner) | a cell within 0.25 LSB, 15 cells within 1 LSB | | 0.0105 and 0.046 LSB | met |
-| the whole converter at RANGE 0 (`make ranges`, tt, no mismatch) | wake-up 3 us, peak 1.1 | | 1.35 us, peak 1.07 | met |
+| bias start-up, last entry of the reference, a coarse source, VSWH and VSWL into their bands after PD falls | within the 500 ns of BIAS | 275, 261, 287 and 285 ns | VSWH 480 ns at ss_85C_1v62 | met (row bias_startup) |
+| start-up at the five crossings (`make crossings`) | within BIAS, every row met | | reference 464 ns at ff_85C_1v62 | met |
+| wake-up after EN low for 50 ns with CLK stopped (`make review-r4`, ss_n40C_1v62 only, no mismatch) | at most 3 us | | 3.06 us, READY fell and rose again 1.80 us after EN | not met, pending |
+| RANGE change in RUN (`make review-r22`, tt, no mismatch) | READY low before the output leaves its band | | 0.41 ns ahead for a step from 3 to 2, 2.76 ns for a 5 ns pulse | met |
+| the whole converter at RANGE 0, 1 and 2 (`make ranges`, tt, no mismatch) | wake-up 3 us, peak 1.1 | | wake-up 0.76 to 0.85 us, peak 1.21 to 1.56 | peak not met, pending |
+| calibration in RUN on pseudo-random codes (`make review-c3c4`) | a cell within 0.25 LSB, 15 cells within 1 LSB | | 0.0105 and 0.046 LSB with 12-clock WAKE slots, not rerun with the shorter sequence | not rerun |
 
 The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
-`.ci/run` on a clean clone of 0d0cdc4 (locked limits, fixed seeds), which ended SIGNOFF PASS for both. The items
-of signoff/pending are budgets and figures that no locked row judges. Every block is simulated from its schematic except
+`.ci/run` on a clean clone of 7476911 (locked limits, fixed seeds), which ended SIGNOFF OPEN for rinsetrim, with
+function, wakeup, model_agreement and sequencer_setup on the pending list, and SIGNOFF PASS for msb_array. The items
+of signoff/pending without a colon are budgets and figures that no locked row judges. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
 function, wakeup, settle, power and the pd bench). The whole-converter figures each come from
 one mismatch sample per run of the dac bench, with the logic running in Icarus. The bench holds code 255 from
@@ -206,33 +210,31 @@ output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in
 
 ## Bench CPU time
 
-Measured in the clean-clone run of `.ci/run` on this machine (8 cores of a 2.0 GHz Xeon under KVM), one
-ngspice thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time, printed
-by the bench as ngspice_cpu_min. The others are the wall time of each run, which overstates CPU time while more
-runs than cores are waiting.
+Measured in the clean-clone run of `.ci/run` of 7476911 on this machine (8 cores of a 2.0 GHz Xeon under KVM),
+one ngspice thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time,
+printed by the bench as ngspice_cpu_min. The others are the wall time of each run, from the times of the files
+in its run folder, which overstates CPU time while more runs than cores are waiting.
 
 | Bench | Runs in CI | Minutes each | Holds |
 |---|---|---|---|
-| cell | 1 | 0.3 | msb_cell, bias_gen, cal_ref, unit_driver |
-| loop | 3 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| bias | 3 | 0.5 to 0.6 | bias_gen, cal_ref |
-| cal | 24 | 2.0 to 2.2 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 3 | 4.0 to 4.4 | rinsetrim_core (msb_array extracted), logic in Icarus |
-| pd | 1 | 1.3 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
-| dac | 6 | 16.3 to 18.3 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
-| model | 6 | 1.2 to 1.3 | msb_cell, lsb_segment, cal_ref, bias_gen, unit_driver, then the Monte Carlo |
+| cell | 1 | 0.4 | msb_cell, bias_gen, cal_ref, unit_driver |
+| loop | 4 | under 0.1 | msb_cell, bias_gen, cal_ref |
+| bias | 4 | 0.7 to 0.8 | bias_gen, cal_ref |
+| cal | 32 | 1.8 to 2.2 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 4 | 3.0 to 3.6 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| pd | 1 | 1.5 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
+| dac | 6 | 8.8 to 9.7 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| model | 6 | 1.0 to 1.4 | msb_cell, lsb_segment, cal_ref, bias_gen, unit_driver, then the Monte Carlo |
 | seq_bench, seq_reset | 1 each | under 0.1 | rinsetrim_logic in Icarus |
-| seq_flow | 1 | 7.4 | rinsetrim_logic through the stock OpenROAD flow, one thread |
-| planted faults | 4 | 3.3 in all | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
-| msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at three corners, one fault |
+| seq_flow | 1 | 6.2 | rinsetrim_logic through the stock OpenROAD flow, one thread |
+| planted faults | 4 | 4.2 in all (wall) | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
+| msb_array configuration | 1 | about 1.5 in all | DRC, LVS, extraction, the trim bench at four corners, one fault |
 
-The per-run minutes above come from the clean-clone run of 5d08daa, which had the machine to itself: the whole
-of `.ci/run` took 195 CPU-minutes and 30 minutes on 8 cores there. The run of 0d0cdc4 behind the results table,
-with three other whole-converter runs sharing the machine, took 190 CPU-minutes and 34.5 minutes. Both are
-over the budget of 120 CPU-minutes, and on a machine of 2 cores the run takes at least 95 minutes. One dac run
-takes 16.0 to 17.7 CPU-minutes (0d0cdc4) against its budget of 8, and the six dac runs are about 100
-CPU-minutes of the total. ngspice's XSPICE devices cut trtol to 1, and the dac and settle benches set
-xtrtol = 7, checked against trtol 1 on the same mismatch samples. Each clock still costs about 2 CPU-seconds
-here, nearly all of it in the time points after the two clock edges, and the wake-up figure alone needs 335
-clocks. The design note on the whole-converter
-bench run time gives every trial.
+The whole of `.ci/run` took 166 CPU-minutes (164 user, 2 system) and 29.9 minutes on 8 cores, against the
+budgets of 120 CPU-minutes and 25 minutes, so a machine of 2 cores would need about 85 minutes. The 32 cal runs
+of the four corners are about 63 minutes of it and the six dac runs 56. One dac run takes 8.8 to 9.7
+CPU-minutes against its budget of 8, down from 16.0 to 17.7, because the bench now holds code 255 only until 2
+clocks after READY and runs 216 clocks instead of 441. Each clock still costs about 2.5 CPU-seconds, nearly all
+in the time points after the two clock edges. ngspice's XSPICE devices cut trtol to 1, and the dac and settle
+benches set xtrtol = 7, checked against trtol 1 on the same mismatch samples. The design note on the
+whole-converter bench run time gives every trial.
