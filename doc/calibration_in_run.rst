@@ -7,6 +7,9 @@ with DAT low and the clock stopped between slots. A calibration in RUN takes pla
 at 100 MS/s, and every cell whose RUN calibration stores a different current from its WAKE calibration moves
 the full scale after READY. The cal_run testbench measures that change for each of the 16 cells.
 
+The testbench now takes its sequence from the logic's constants, but the runs below were made with the
+60-clock BIAS and 12-clock WAKE slots and have not been repeated with the 47-clock BIAS and 8-clock slots.
+
 Testbench
 ---------
 
