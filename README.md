@@ -109,8 +109,10 @@ is doc/datasheet.rst.
 ![Wake-up and code steps](doc/dac_tt.png)
 
 The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic with msb_array extracted): the
-output at code 255 from EN at 0.1 us, its rise to full scale without overshoot during BIAS, READY at 2.65 us,
-then the MSB-transition steps, the 32 pseudo-random codes and the final clocks at code 255.
+output at code 255 from EN at 43 ns, its rise during BIAS with a peak of 1.07 times the final full scale about
+0.2 us after EN (the overshoot of the pending list), the step near 0.55 us where WAKE replaces the presets,
+READY at 1.82 us on the plot's time axis (1.78 us after EN), then the one-clock MSB-transition steps, the 8
+pseudo-random codes and the final clocks at code 255.
 
 The locked limits are the specification's and are listed in signoff/rinsetrim.limits.toml. A row that is
 not met, and every part not built yet, is listed with its reason in signoff/pending.
