@@ -110,7 +110,7 @@ is doc/datasheet.rst.
 
 The plot is the dac bench at tt_27C_1v80 without mismatch (`make sim`, schematic with msb_array extracted): the
 output at code 255 from EN at 43 ns, its rise during BIAS with a peak of 1.07 times the final full scale about
-0.2 us after EN (the overshoot of the pending list), the step near 0.55 us where WAKE replaces the presets,
+0.2 us after EN (the overshoot of the pending list), a step of about 6 LSB near 0.55 us, at the start of WAKE,
 READY at 1.82 us on the plot's time axis (1.78 us after EN), then the one-clock MSB-transition steps, the 8
 pseudo-random codes and the final clocks at code 255.
 
