@@ -52,7 +52,11 @@ Pin            Direction  Function
 AVDD           supply     analog supply, 1.62 V to 1.98 V
 DVDD           supply     drivers and retiming registers, and the logic through a header switch
 VSS            ground     common ground
-IREF           input      20 uA into the pin, at most 1.0 V, dumped to VSS in power-down
+IREF           input      20 uA into the pin, at most 1.0 V once the bias is up, dumped to VSS in
+                          power-down; during the start the pin rises to the source's limit, and the
+                          wake-up is met only with a source that can drive it far above AVDD (the
+                          testbenches use an ideal source); with a source that stops near 1.0 V the
+                          bias lines come up only after READY
 CLK            input      sample clock, 100 MHz
 D[7:0]         input      code, registered on the rising edge of CLK
 EN             input      power-down while low; resets the logic at once, released through two stages
@@ -73,7 +77,9 @@ Condition                Range                Note
 AVDD, DVDD               1.62 V to 1.98 V     the logic runs behind a pfet header from DVDD
 junction temperature     -40 C to 85 C
 CLK                      100 MHz              50 % duty cycle, edges of 100 ps in every testbench
-IREF                     20 uA                from a source outside the macro, excluded from power
+IREF                     20 uA                from a source outside the macro, excluded from power;
+                                              the wake-up is met only with a source that drives
+                                              the pin far above AVDD during the start
 tile input               0.5 pF per side      the load of every testbench
 =======================  ===================  ======================================================
 
@@ -109,14 +115,15 @@ READY rising again 1.80 us after EN (`make review-r4`, ss_n40C_1v62, schematic w
 mismatch); this is an open item.
 
 The output at full scale settles within half an LSB of its final level before READY rises at tt (0.99 and
-1.05 us in the sign-off run), because the cells leave BIAS at their preset currents, which lie within a few
-LSB of the calibrated level. During BIAS the output can rise above its final full scale, to 1.07 times at tt
-and up to 1.19 times at ss_n40C_1v62 and 1.56 at RANGE 0, which is an open item, so a tile must ignore the
-output until READY. The refreshes in RUN keep the cells at their WAKE level while the code switches at full rate:
-over a RUN rotation on pseudo-random codes the largest change of a cell is 0.0105 LSB and the sum over 15
-cells 0.046 LSB at most (`make review-c3c4`, three corners, two samples each, msb_array extracted; see the
-document Calibration in RUN). That run was made with the 60-clock BIAS and 12-clock WAKE slots and has not been
-repeated with the present lengths.
+1.05 us in the sign-off run, with the ideal IREF source of every testbench), because the cells leave BIAS at
+their preset currents, which lie within a few LSB of the calibrated level. With a reference source that stops
+at AVDD the output is still rising at 3 us at ss_n40C_1v62 and ff_85C_1v98. During BIAS the output can rise
+above its final full scale, to 1.07 times at tt and up to 1.19 times at ss_n40C_1v62 and 1.56 at RANGE 0,
+which is an open item, so a tile must ignore the output until READY. The refreshes in RUN keep the cells at
+their WAKE level while the code switches at full rate: over a RUN rotation on pseudo-random codes the largest
+change of a cell is 0.0105 LSB and the sum over 15 cells 0.046 LSB at most (`make review-c3c4`, three corners,
+two samples each, msb_array extracted; see the document Calibration in RUN). That run was made with the
+60-clock BIAS and 12-clock WAKE slots and has not been repeated with the present lengths.
 
 Power modes
 -----------

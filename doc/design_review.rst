@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work, and the findings below were fixed in the
 plan. A second set of cases (C1 to C5) came from a later reading of the plan and the specification; each was
 taken as far as the first cut allows, a third set (R10 to R17) came from the review of the first cut, and R18 to
-R24 from the review of the converter signed off at three corners.
+R25 from the review of the converter signed off at three corners.
 Every entry names the test or run that covers it and its status. Figures quoted here come from the
 simulations named in the last column, on the schematic except where the extracted msb_array is named.
 
@@ -241,8 +241,8 @@ Findings of the review of the first cut
 Findings of the review of the signed-off converter
 --------------------------------------------------
 
-The converter signed off at three corners was reviewed again over the whole operating range. R19, R20, R21 and
-R23 are open, with no change made for them yet.
+The converter signed off at three corners was reviewed again over the whole operating range. R19, R20, R21,
+R23 and R25 are open, with no change made for them yet.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +322,13 @@ R23 are open, with no change made for them yet.
      - CPU time of every bench from a clean-clone run in the README.
      - open; one dac run takes 8.8 to 9.7 CPU-minutes and the whole of .ci/run 166 CPU-minutes and 29.9
        minutes on 8 cores (clean-clone run of 7476911), against 8, 120 and 25, listed in signoff/pending
+   * - R25
+     - With a reference that stops at AVDD the bias start, leaning on IREF rising above AVDD, is late: the
+       wake-up exceeds 3 us at ss_n40C_1v62 and ff_85C_1v98.
+     - high
+     - none
+     - none: all testbench sources are ideal
+     - open; listed in signoff/pending
 
 Records at the slow corner
 --------------------------

@@ -42,11 +42,11 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 | bias_startup (the project's own) | bias.startup_late | 0 | 0 | 0 at every corner | met |
 | function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB (worst of 2 samples, extracted) | | met |
 | function | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB | no value at ss_n40C_1v62 and ff_85C_1v98: the bench stops on its wake-up peak check | pending |
-| wakeup | dac.wakeup_us | at most 3 us | 0.99 and 1.05 us | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
+| wakeup | dac.wakeup_us | at most 3 us | 0.99 and 1.05 us, with the ideal IREF source of every testbench | no value at ss_n40C_1v62 and ff_85C_1v98, as above; with a source that stops at AVDD the output is still rising at 3 us there | pending |
 | settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 7.62 ns at ss_85C_1v62 (extracted) | met |
 | pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.215 uA at ff_85C_1v98 (extracted) | met |
 | power | dac.power_mw | at most 3.6 mW at tt | 1.86 mW (worst of 2 samples, extracted) | | met |
-| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.058 LSB (worst of 2 samples) | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
+| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.058 LSB (worst of 2 samples), against a prediction with every cell at the CAL reference, without the model's error terms | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
 | inl | model.inl_lsb | at most 0.5 LSB | 0.202 LSB (model) | 0.222 LSB at ss_n40C_1v62 (model) | met |
 | dnl | model.dnl_lsb | at most 0.35 LSB | 0.222 LSB (model) | 0.245 LSB at ss_n40C_1v62 (model) | met |
 | sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.3 dB at ss_n40C_1v62 (model) | met |
@@ -98,10 +98,12 @@ The model rows (inl, dnl, sfdr) are the 99.7th percentile of a fixed-seed Monte 
 (200 for the spectrum) in rinsetrim/model.py, whose parameters the model bench measures at each corner and
 mismatch sample: the reference over eight cal_ref instances, the LSB units of four lsb_segment instances, the
 injection and droop of eight msb_cells calibrated in RUN slots, and the sampled noise, an estimate from a .noise
-run of one cell in sample mode. agree_lsb compares, in each dac run, the model's MSB-transition INL from that
-run's own CAL reference and LSB bits with the transistors'. The sequencer rows come from the logic's
-self-checking testbench and reset test in Icarus and from the stock OpenROAD flow (sky130hd) with DAT, CAL
-and LSB timed against the falling CLK edge, at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+run of one cell in sample mode. agree_lsb compares, in each dac run, the transistors' MSB-transition INL with
+the model's prediction from that run's own CAL reference and LSB bits. The prediction takes every cell exactly
+at the CAL reference, so it tests none of the model's injection, droop, noise or mismatch terms. The
+sequencer rows come from the logic's self-checking testbench and reset test in Icarus and from the stock
+OpenROAD flow (sky130hd) with DAT, CAL and LSB timed against the falling CLK edge, at ss_n40C_1v60 and
+ff_n40C_1v95 with a 5 % derate.
 
 The datasheet, with the pins, the calibration sequence, each RANGE and the electrical table over the corners,
 is doc/datasheet.rst.
@@ -141,7 +143,7 @@ The plot is written by layout/render.py from the GDS (`make doc/msb_array_layout
 | AVDD | supply | analog supply, 1.62 V to 1.98 V |
 | DVDD | supply | drivers, retiming registers and, through a header switch, the logic |
 | VSS | ground | common ground |
-| IREF | input | 20 uA into the pin, at most 1.0 V, dumped to VSS in power-down |
+| IREF | input | 20 uA into the pin, at most 1.0 V once the bias is up, dumped to VSS in power-down. During the start the pin rises to the source's limit, and the wake-up is met only with a source that can drive it far above AVDD (the testbenches use an ideal source). With a source that stops near 1.0 V the bias lines come up only after READY |
 | CLK | input | sample clock, 100 MHz |
 | D[7:0] | input | code, registered on the rising edge of CLK |
 | EN | input | power-down while low; resets the logic at once and is released through two synchroniser stages |
