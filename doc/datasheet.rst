@@ -117,13 +117,14 @@ mismatch); this is an open item.
 The output at full scale settles within half an LSB of its final level before READY rises at tt (0.99 and
 1.05 us in the sign-off run, with the ideal IREF source of every testbench), because the cells leave BIAS at
 their preset currents, which lie within a few LSB of the calibrated level. With a reference source that stops
-at AVDD the output is still rising at 3 us at ss_n40C_1v62 and ff_85C_1v98. During BIAS the output can rise
-above its final full scale, to 1.07 times at tt and up to 1.19 times at ss_n40C_1v62 and 1.56 at RANGE 0,
-which is an open item, so a tile must ignore the output until READY. The refreshes in RUN keep the cells at
-their WAKE level while the code switches at full rate: over a RUN rotation on pseudo-random codes the largest
-change of a cell is 0.0105 LSB and the sum over 15 cells 0.046 LSB at most (`make review-c3c4`, three corners,
-two samples each, msb_array extracted; see the document Calibration in RUN). That run was made with the
-60-clock BIAS and 12-clock WAKE slots and has not been repeated with the present lengths.
+at AVDD the output is still rising at 3 us at ss_n40C_1v62 and ff_85C_1v98 (a whole-converter run outside the
+project's testbenches, none of which has such a source). During BIAS the output can rise above its final full
+scale, to 1.07 times at tt and up to 1.19 times at ss_n40C_1v62 and 1.56 at RANGE 0, which is an open item, so
+a tile must ignore the output until READY. The refreshes in RUN keep the cells at their WAKE level while the
+code switches at full rate: over a RUN rotation on pseudo-random codes the largest change of a cell is
+0.0105 LSB and the sum over 15 cells 0.046 LSB at most (`make review-c3c4`, three corners, two samples each,
+msb_array extracted; see the document Calibration in RUN). That run was made with the 60-clock BIAS and
+12-clock WAKE slots and has not been repeated with the present lengths.
 
 Power modes
 -----------

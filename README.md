@@ -41,12 +41,12 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 | vswl_regulator_stability | bias.vswl_loop_pm_deg | at least 60 deg | 72.2 deg | 67.5 deg at ss_n40C_1v62 | met |
 | bias_startup (the project's own) | bias.startup_late | 0 | 0 | 0 at every corner | met |
 | function_tt | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB (worst of 2 samples, extracted) | | met |
-| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB | no value at ss_n40C_1v62 and ff_85C_1v98: the bench stops on its wake-up peak check | pending |
-| wakeup | dac.wakeup_us | at most 3 us | 0.99 and 1.05 us, with the ideal IREF source of every testbench | no value at ss_n40C_1v62 and ff_85C_1v98, as above; with a source that stops at AVDD the output is still rising at 3 us there | pending |
+| function | dac.msb_inl_lsb | at most 0.5 LSB | 0.068 LSB (extracted) | no value at ss_n40C_1v62 and ff_85C_1v98: the bench stops on its wake-up peak check | pending |
+| wakeup | dac.wakeup_us | at most 3 us | 0.99 and 1.05 us (extracted), with the ideal IREF source of every testbench | no value at ss_n40C_1v62 and ff_85C_1v98, as above; with a source that stops at AVDD the output is still rising at 3 us there (a run outside the project's benches, which have no such source) | pending |
 | settle | settle.time_ns | at most 8 ns | 5.34 ns (extracted) | 7.62 ns at ss_85C_1v62 (extracted) | met |
 | pd_current | pd.current_ua | at most 2 uA at ff, 1.98 V, 85 C | | 0.215 uA at ff_85C_1v98 (extracted) | met |
 | power | dac.power_mw | at most 3.6 mW at tt | 1.86 mW (worst of 2 samples, extracted) | | met |
-| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.058 LSB (worst of 2 samples), against a prediction with every cell at the CAL reference, without the model's error terms | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
+| model_agreement | dac.agree_lsb | at most 0.15 LSB | 0.058 LSB (worst of 2 samples, extracted), against a prediction with every cell at the CAL reference, without the model's error terms | no value at ss_n40C_1v62 and ff_85C_1v98, as above | pending |
 | inl | model.inl_lsb | at most 0.5 LSB | 0.202 LSB (model) | 0.222 LSB at ss_n40C_1v62 (model) | met |
 | dnl | model.dnl_lsb | at most 0.35 LSB | 0.222 LSB (model) | 0.245 LSB at ss_n40C_1v62 (model) | met |
 | sfdr (stretch) | model.sfdr_db | at least 60 dB | 67.3 dB (model) | 67.3 dB at ss_n40C_1v62 (model) | met |
@@ -241,6 +241,6 @@ CPU-minutes against its budget of 8, down from 16.0 to 17.7, because the bench n
 clocks after READY and runs 216 clocks instead of 441. The same benches took 166 CPU-minutes in all and 8.8 to
 9.7 for a dac run in the clean-clone run of 7476911, so the time of one run on this machine moves by about a
 sixth between runs. Each clock still costs about 2.2 CPU-seconds, nearly all in the time points after the two
-clock edges. ngspice's XSPICE devices cut trtol to 1, and the dac and settle
-benches set xtrtol = 7, checked against trtol 1 on the same mismatch samples. The design note on the
-whole-converter bench run time gives every trial.
+clock edges. ngspice's XSPICE devices cut trtol to 1, and the dac and settle benches set xtrtol = 7, checked
+against trtol 1 on the same mismatch samples. The design note on the whole-converter bench run time gives
+every trial.
