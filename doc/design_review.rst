@@ -320,8 +320,9 @@ R23 and R25 are open, with no change made for them yet.
        for each MSB step, 8 random codes and 6 final clocks (design note on the whole-converter bench run
        time).
      - CPU time of every bench from a clean-clone run in the README.
-     - open; one dac run takes 7.6 to 8.4 CPU-minutes and the whole of .ci/run 139 CPU-minutes and 24.1
-       minutes on 8 cores (clean-clone run of 0eab27b), against 8, 120 and 25, listed in signoff/pending
+     - open; one dac run takes 6.7 to 7.8 CPU-minutes (7.6 to 8.4 in the run before) and the whole of .ci/run
+       133 CPU-minutes and 25.3 minutes on 8 cores (clean-clone run of 56b0ead), against 8, 120 and 25, listed
+       in signoff/pending
    * - R25
      - With a reference that stops at AVDD the bias start, leaning on IREF rising above AVDD, is late: the
        wake-up exceeds 3 us at ss_n40C_1v62 and ff_85C_1v98.

@@ -73,7 +73,7 @@ Figures that no locked row judges, from the same runs unless named:
 | calibration in RUN on pseudo-random codes (`make review-c3c4`) | a cell within 0.25 LSB, 15 cells within 1 LSB | | 0.0105 and 0.046 LSB with 12-clock WAKE slots, not rerun with the shorter sequence | not rerun |
 
 The figures come from `signoff run signoff/rinsetrim.toml` and `signoff run signoff/msb_array.toml` in
-`.ci/run` on a clean clone of 0eab27b (locked limits, fixed seeds), which ended SIGNOFF OPEN for rinsetrim, with
+`.ci/run` on a clean clone of 56b0ead (locked limits, fixed seeds), which ended SIGNOFF OPEN for rinsetrim, with
 function, wakeup, model_agreement and sequencer_setup on the pending list, and SIGNOFF PASS for msb_array. The items
 of signoff/pending without a colon are budgets and figures that no locked row judges. Every block is simulated from its schematic except
 msb_array, which is simulated from its extracted layout in every row that holds it (cal_error, function_tt,
@@ -214,33 +214,33 @@ output vector hangs the Icarus shim of ngspice 45 and scrambles bits above 31 in
 
 ## Bench CPU time
 
-Measured in the clean-clone run of `.ci/run` of 0eab27b on this machine (8 cores of a 2.0 GHz Xeon under KVM),
+Measured in the clean-clone run of `.ci/run` of 56b0ead on this machine (8 cores of a 2.0 GHz Xeon under KVM),
 one ngspice thread for each run, with all runs sharing the cores. The dac figure is ngspice's own CPU time,
 printed by the bench as ngspice_cpu_min. The others are the wall time of each run, from the times of the files
 in its run folder, which overstates CPU time while more runs than cores are waiting.
 
 | Bench | Runs in CI | Minutes each | Holds |
 |---|---|---|---|
-| cell | 1 | 0.4 | msb_cell, bias_gen, cal_ref, unit_driver |
+| cell | 1 | 0.2 | msb_cell, bias_gen, cal_ref, unit_driver |
 | loop | 4 | under 0.1 | msb_cell, bias_gen, cal_ref |
-| bias | 4 | 0.6 to 0.7 | bias_gen, cal_ref |
-| cal | 32 | 1.6 to 1.9 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
-| settle | 4 | 2.6 to 2.9 | rinsetrim_core (msb_array extracted), logic in Icarus |
+| bias | 4 | 0.4 to 0.5 | bias_gen, cal_ref |
+| cal | 32 | 1.4 to 1.7 | msb_array (extracted), bias_gen, cal_ref, unit_driver, power_ctl |
+| settle | 4 | 2.3 to 2.5 | rinsetrim_core (msb_array extracted), logic in Icarus |
 | pd | 1 | 1.0 | rinsetrim_core (msb_array extracted), logic as sky130_fd_sc_hd cells |
-| dac | 6 | 7.6 to 8.4 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
-| model | 6 | 0.8 to 0.9 | msb_cell, lsb_segment, cal_ref, bias_gen, unit_driver, then the Monte Carlo |
+| dac | 6 | 6.7 to 7.8 (CPU) | rinsetrim_core (msb_array extracted), logic in Icarus |
+| model | 6 | 0.8 to 1.6 | msb_cell, lsb_segment, cal_ref, bias_gen, unit_driver, then the Monte Carlo |
 | seq_bench, seq_reset | 1 each | under 0.1 | rinsetrim_logic in Icarus |
-| seq_flow | 1 | 5.0 | rinsetrim_logic through the stock OpenROAD flow, one thread |
-| planted faults | 4 | 2.1 in all (wall) | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
-| msb_array configuration | 1 | about 1.4 in all | DRC, LVS, extraction, the trim bench at four corners, one fault |
+| seq_flow | 1 | 6.8 | rinsetrim_logic through the stock OpenROAD flow, one thread |
+| planted faults | 4 | 3.6 in all (wall) | the droop, vswh stability, dnl and sequencer_bench rows on patched copies |
+| msb_array configuration | 1 | about 1.1 in all | DRC, LVS, extraction, the trim bench at four corners, one fault |
 
-The whole of `.ci/run` took 139 CPU-minutes (137 user, 2 system) and 24.1 minutes on 8 cores, against the
-budgets of 120 CPU-minutes and 25 minutes, so a machine of 2 cores would need about 70 minutes. The 32 cal runs
-of the four corners are about 57 minutes of it and the six dac runs 47. One dac run takes 7.6 to 8.4
+The whole of `.ci/run` took 133 CPU-minutes (131 user, 2 system) and 25.3 minutes on 8 cores, against the
+budgets of 120 CPU-minutes and 25 minutes, so a machine of 2 cores would need about 67 minutes. The 32 cal runs
+of the four corners are about 49 minutes of it and the six dac runs 43. One dac run takes 6.7 to 7.8
 CPU-minutes against its budget of 8, down from 16.0 to 17.7, because the bench now holds code 255 only until 2
-clocks after READY and runs 216 clocks instead of 441. The same benches took 166 CPU-minutes in all and 8.8 to
-9.7 for a dac run in the clean-clone run of 7476911, so the time of one run on this machine moves by about a
-sixth between runs. Each clock still costs about 2.2 CPU-seconds, nearly all in the time points after the two
-clock edges. ngspice's XSPICE devices cut trtol to 1, and the dac and settle benches set xtrtol = 7, checked
+clocks after READY and runs 216 clocks instead of 441. The same benches took 139 CPU-minutes in all and 7.6 to
+8.4 for a dac run in the clean-clone run of 0eab27b, and 166 and 8.8 to 9.7 in that of 7476911, so the time of
+a run on this machine moves by up to a fifth between runs, more than the dac run's margin to its budget. Each
+clock still costs about 2 CPU-seconds, nearly all in the time points after the two clock edges. ngspice's XSPICE devices cut trtol to 1, and the dac and settle benches set xtrtol = 7, checked
 against trtol 1 on the same mismatch samples. The design note on the whole-converter bench run time gives
 every trial.
